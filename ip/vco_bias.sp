@@ -1,0 +1,170 @@
+* ------------------------------------------------------------------------------
+* vco_bias.sp   rppd bias string with trimmed and gated VC taps
+* ------------------------------------------------------------------------------
+* Every level comes from IREF through one rppd string standing on a replica
+* diode. IREF must lead EN by 1 us so that the 34 pF of decoupling is charged.
+
+.subckt vco_bias iref en t0 t1 t2 vc1 vc2 vvar vdd vss
+
+* ------------------------------------------------------------------------------
+* String
+* ------------------------------------------------------------------------------
+
+* head, top (VVAR) at 0.72 V, 0.79 V at ss_cold
+xrh    iref    tap7    vss  rppd  w=2u l=1.85u b=0     ; 240 ohm down to tap 7
+
+* trim taps, 8 mV apart at 50 uA
+xrt7   tap7    tap6    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
+xrt6   tap6    tap5    vss  rppd  w=4u l=2.2u  b=0
+xrt5   tap5    tap4    vss  rppd  w=4u l=2.2u  b=0
+xrt4   tap4    tap3    vss  rppd  w=4u l=2.2u  b=0
+xrt3   tap3    tap2    vss  rppd  w=4u l=2.2u  b=0
+xrt2   tap2    tap1    vss  rppd  w=4u l=2.2u  b=0
+xrt1   tap1    tap0    vss  rppd  w=4u l=2.2u  b=0
+
+* VC level, tap 0 at 0.652 V
+* The string ends in a diode-connected replica of a pair finger, so that VC
+* follows the pair's threshold over process and temperature. A plain rppd
+* string moves VC against the threshold (low at ss, high at ff), which stops
+* the start-up at ss_cold and collapses the tap at ff_cold.
+xrl    tap0    foot    vss  rppd  w=1u l=7.3u  b=0     ; 1.9 kohm, sets VC above the replica
+xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u ng=2   ; 0.54 V at 50 uA, tt
+
+* ------------------------------------------------------------------------------
+* VVAR
+* ------------------------------------------------------------------------------
+
+* The series resistor keeps bank switching kicks on VVAR out of the VC taps.
+xrvar  iref    vvar    vss  rppd  w=1u l=3.6u  b=0     ; 1 kohm, no DC current
+xcv0   vvar    vss     cap_cmim  w=35u l=35u           ; 1.8 pF each
+xcv1   vvar    vss     cap_cmim  w=35u l=35u
+
+* ------------------------------------------------------------------------------
+* Complements
+* ------------------------------------------------------------------------------
+
+* trim bits
+xi0n   t0b    t0     vss  vss  sg13_lv_nmos  w=1u l=0.13u    ; static, small
+xi0p   t0b    t0     vdd  vdd  sg13_lv_pmos  w=2u l=0.13u
+xi1n   t1b    t1     vss  vss  sg13_lv_nmos  w=1u l=0.13u
+xi1p   t1b    t1     vdd  vdd  sg13_lv_pmos  w=2u l=0.13u
+xi2n   t2b    t2     vss  vss  sg13_lv_nmos  w=1u l=0.13u
+xi2p   t2b    t2     vdd  vdd  sg13_lv_pmos  w=2u l=0.13u
+
+* enable, two phases
+* The switch nMOS takes the late phase, so the pull-down is off before the
+* switch conducts and the edge draws no crowbar charge from the tap.
+xi3n   enb    en     vss  vss  sg13_lv_nmos  w=2u l=0.13u    ; about 0.1 pF of switch gate
+xi3p   enb    en     vdd  vdd  sg13_lv_pmos  w=4u l=0.13u
+xi4n   enbuf  enb    vss  vss  sg13_lv_nmos  w=2u l=0.13u
+xi4p   enbuf  enb    vdd  vdd  sg13_lv_pmos  w=4u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Tap selectors
+* ------------------------------------------------------------------------------
+* VC1 takes tap k and VC2 takes tap 7-k for code k. The pMOS wells sit on
+* VVAR rather than VDD, which lowers their threshold at the mid-rail taps and
+* still keeps every junction reversed. The 1.5 kohm per stage stays small beside
+* the 1.9 kohm and replica under the taps, which set the recovery after enable.
+
+* VC1, bit 0
+xa00n  tap0      t0b   vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; 0.5 um has the lower Vth here
+xa00p  tap0      t0    vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5   ; with the nMOS, 1.5 kohm at ss_cold
+xa01n  tap1      t0    vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa01p  tap1      t0b   vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa02n  tap2      t0b   vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa02p  tap2      t0    vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa03n  tap3      t0    vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa03p  tap3      t0b   vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa04n  tap4      t0b   vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa04p  tap4      t0    vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa05n  tap5      t0    vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa05p  tap5      t0b   vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa06n  tap6      t0b   vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa06p  tap6      t0    vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa07n  tap7      t0    vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa07p  tap7      t0b   vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* VC1, bit 1
+xa10n  vc1_pair0 t1b   vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa10p  vc1_pair0 t1    vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa11n  vc1_pair1 t1    vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa11p  vc1_pair1 t1b   vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa12n  vc1_pair2 t1b   vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa12p  vc1_pair2 t1    vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa13n  vc1_pair3 t1    vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa13p  vc1_pair3 t1b   vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* VC1, bit 2
+xa20n  vc1_quad0 t2b   vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa20p  vc1_quad0 t2    vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa21n  vc1_quad1 t2    vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xa21p  vc1_quad1 t2b   vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* VC2, bit 0
+xb00n  tap7      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb00p  tap7      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb01n  tap6      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb01p  tap6      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb02n  tap5      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb02p  tap5      t0    vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb03n  tap4      t0    vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb03p  tap4      t0b   vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb04n  tap3      t0b   vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb04p  tap3      t0    vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb05n  tap2      t0    vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb05p  tap2      t0b   vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb06n  tap1      t0b   vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb06p  tap1      t0    vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb07n  tap0      t0    vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb07p  tap0      t0b   vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* VC2, bit 1
+xb10n  vc2_pair0 t1b   vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb10p  vc2_pair0 t1    vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb11n  vc2_pair1 t1    vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb11p  vc2_pair1 t1b   vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb12n  vc2_pair2 t1b   vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb12p  vc2_pair2 t1    vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb13n  vc2_pair3 t1    vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb13p  vc2_pair3 t1b   vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* VC2, bit 2
+xb20n  vc2_quad0 t2b   vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb20p  vc2_quad0 t2    vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb21n  vc2_quad1 t2    vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb21p  vc2_quad1 t2b   vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+
+* ------------------------------------------------------------------------------
+* Decoupling and enable switches
+* ------------------------------------------------------------------------------
+
+* VC1 tap
+xca0   vc1_tap  vss  cap_cmim  w=50u l=50u      ; 3.75 pF each, 40 x the gate network
+xca1   vc1_tap  vss  cap_cmim  w=50u l=50u
+xca2   vc1_tap  vss  cap_cmim  w=50u l=50u
+xca3   vc1_tap  vss  cap_cmim  w=50u l=50u
+
+* VC2 tap
+xcb0   vc2_tap  vss  cap_cmim  w=50u l=50u
+xcb1   vc2_tap  vss  cap_cmim  w=50u l=50u
+xcb2   vc2_tap  vss  cap_cmim  w=50u l=50u
+xcb3   vc2_tap  vss  cap_cmim  w=50u l=50u
+
+* VC1 switch and pull-down
+xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; as a selector stage
+xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u        ; holds 0 V only
+
+* VC2 switch and pull-down
+xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u
+
+* wiring estimate, removed once drawn
+xwa    vc1_tap  vss  cparasitic  c=20f
+xwb    vc2_tap  vss  cparasitic  c=20f
+xwo1   vc1      vss  cparasitic  c=10f
+xwo2   vc2      vss  cparasitic  c=10f
+
+.ends vco_bias

@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* vco_div8.sp   divide-by-8 from three TSPC stages
+* ------------------------------------------------------------------------------
+
+.subckt vco_div8 clk out vdd vss
+
+xdiv1  clk   div2  vdd  vss  tspc_div2
+xdiv2  div2  div4  vdd  vss  tspc_div2
+xdiv3  div4  out   vdd  vss  tspc_div2
+
+* wiring estimate, removed once drawn
+xwd2   div2  vss  cparasitic  c=2f
+xwd4   div4  vss  cparasitic  c=2f
+
+.ends vco_div8

@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------------------
+* vco_macro.sp   trimmed 2.59 GHz LC VCO hard macro
+* ------------------------------------------------------------------------------
+
+.subckt vco_macro vdd vss iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8
+
+* bias string
+xbias  iref  en  t0  t1  t2  vc1  vc2  vvar  vdd  vss            vco_bias
+
+* drawn core and the lumped inductor
+xcore  outp  outn  vc1  vc2  vvar  vtune  b0  b1  b2  b3  vdd  vss  vco_core
+xind   outp  outn  tap                                          vco_inductor
+
+* head resistor, sets the tap near 0.6 V at tt so the drain peak stays under 1.5 V
+xrhd   vdd   tap   vss  rppd  w=10u l=5.77u b=0                  ; 150 ohm
+
+* tap decoupling, R_head x C below 1 ns
+xcta   tap   vss   cap_cmim  w=40u l=40u                          ; 2.4 pF
+xctb   tap   vss   cap_cmim  w=40u l=40u
+
+* LO buffers, one on each drain to keep the tank load symmetric
+xbufp  outp  lop   en  vdd  vss                                  vco_buffer
+xbufn  outn  lon   en  vdd  vss                                  vco_buffer
+
+* divide-by-8 from the p-side buffer
+xdiv   lop   div8  vdd  vss                                      vco_div8
+
+* supply decoupling
+xcda   vdd   vss   cap_cmim  w=60u l=60u                          ; 5.4 pF
+xcdb   vdd   vss   cap_cmim  w=60u l=60u
+
+* wiring estimates, removed once drawn
+xwlp   lop   vss   cparasitic  c=10f
+xwln   lon   vss   cparasitic  c=10f
+xwdv   div8  vss   cparasitic  c=5f
+
+.ends vco_macro

@@ -1,0 +1,550 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# run_tests.tcl   tests of the measure.tcl record extractor
+# ------------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set cases   tests/cases
+set measure tools/measure.tcl
+cd $root
+file mkdir $cases
+
+set pi          [expr {acos(-1.0)}]
+set f_tank      2.59e9
+set step        10e-12
+set vcm         1.2
+
+set passed 0
+set failed 0
+set misses {}
+
+# ------------------------------------------------------------------------------
+# Record writers
+# ------------------------------------------------------------------------------
+
+# Uneven steps, as ngspice takes them, from 0.6 to 1.4 times step. With a
+# frequency given, the steps range from 0.4 to 1.6 times step and are
+# shortest at the peaks of that tone, so a plain average of the samples is
+# biased where a time-weighted one is not.
+proc time_grid {stop {frequency {}}} {
+    set times {}
+    set time 0.0
+    set k 0
+    while {$time <= $stop} {
+        lappend times $time
+        if {$frequency eq ""} {
+            set scale [expr {1.0 + 0.4 * sin(0.7 * $k)}]
+        } else {
+            set scale [expr {0.4 + 1.2 * abs(cos(2.0 * $::pi * $frequency * $time + 0.3))}]
+        }
+        set time [expr {$time + $::step * $scale}]
+        incr k
+    }
+    return $times
+}
+
+# Same layout as wrdata with wr_singlescale and wr_vecnames.
+proc write_record {name names rows} {
+    set path [file join $::cases $name]
+    set channel [open $path w]
+    set header " "
+    foreach vector $names {
+        append header [format %-16s $vector]
+    }
+    puts $channel $header
+    foreach row $rows {
+        set line ""
+        foreach value $row {
+            append line [format " %.8e " $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+    return $path
+}
+
+# Drains about vcm with amplitudes amp_p and amp_n, an even harmonic
+# common to both and an odd one of opposite sign. Until switch_time the
+# phase grows at frequency and the amplitudes are scaled by scale_before,
+# from then on the phase grows at frequency_after.
+proc tone_rows {stop frequency amp_p amp_n args} {
+    set options [dict merge {harmonic 0.0 ripple 0.0 switch_time {} frequency_after {}
+                             scale_before 1.0 extra 0 grid {}} $args]
+    set ripple          [dict get $options ripple]
+    set harmonic        [dict get $options harmonic]
+    set switch_time     [dict get $options switch_time]
+    set frequency_after [dict get $options frequency_after]
+    set rows {}
+    foreach time [time_grid $stop [dict get $options grid]] {
+        set scale 1.0
+        if {$switch_time ne "" && $time > $switch_time} {
+            set cycles [expr {$frequency * $switch_time + $frequency_after * ($time - $switch_time)}]
+        } else {
+            set cycles [expr {$frequency * $time}]
+            set scale [dict get $options scale_before]
+        }
+        set phase [expr {2.0 * $::pi * $cycles + 0.3}]
+        set even  [expr {$scale * $harmonic * cos(2.0 * $phase)}]
+        set odd   [expr {$scale * $ripple * sin(5.0 * $phase)}]
+        set p [expr {$::vcm + $scale * $amp_p * sin($phase) + $odd + $even}]
+        set n [expr {$::vcm - $scale * $amp_n * sin($phase) - $odd + $even}]
+        if {[dict get $options extra]} {
+            lappend rows [list $time $p 0.6 $n [expr {-1e-3 - 1e-4 * sin($phase)}]]
+        } else {
+            lappend rows [list $time $p $n]
+        }
+    }
+    return $rows
+}
+
+proc tone_record {name stop frequency amp_p amp_n args} {
+    write_record $name {time v(outp) v(outn)} [tone_rows $stop $frequency $amp_p $amp_n {*}$args]
+}
+
+# ------------------------------------------------------------------------------
+# Runner and checks
+# ------------------------------------------------------------------------------
+
+proc run_measure {arguments} {
+    lassign [chan pipe] error_read error_write
+    set code 0
+    if {[catch {exec [info nameofexecutable] $::measure {*}$arguments 2>@ $error_write} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            set code [lindex $status 2]
+        } else {
+            set code -1
+            set output ""
+        }
+    }
+    close $error_write
+    set errors [read $error_read]
+    close $error_read
+    list $code $output $errors
+}
+
+proc figures_of {output} {
+    set figures {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc record_result {name problems} {
+    if {[llength $problems] == 0} {
+        incr ::passed
+        puts "pass  $name"
+    } else {
+        incr ::failed
+        lappend ::misses $name
+        puts "FAIL  $name"
+        foreach problem $problems {
+            puts "      $problem"
+        }
+    }
+}
+
+# Each expectation is {figure value relative_tolerance}, {figure below limit}
+# or {figure absent}.
+proc expect_figures {name arguments expectations} {
+    lassign [run_measure $arguments] code output errors
+    set problems {}
+    if {$code != 0} {
+        lappend problems "exit code $code: [string trim $errors]"
+    } else {
+        set figures [figures_of $output]
+        foreach expectation $expectations {
+            lassign $expectation figure value tolerance
+            if {$value eq "absent"} {
+                if {[dict exists $figures $figure]} {
+                    lappend problems "$figure printed, should be absent"
+                }
+                continue
+            }
+            if {![dict exists $figures $figure]} {
+                lappend problems "$figure not printed"
+                continue
+            }
+            set measured [dict get $figures $figure]
+            if {![string is double -strict $measured]} {
+                lappend problems "$figure = $measured is not a number"
+                continue
+            }
+            if {$value eq "below"} {
+                if {!($measured < $tolerance)} {
+                    lappend problems "$figure = $measured, expected below $tolerance"
+                }
+                continue
+            }
+            set limit [expr {abs($value) * $tolerance}]
+            if {abs($measured - $value) > $limit} {
+                lappend problems "$figure = $measured, expected $value within [expr {100.0 * $tolerance}]%"
+            }
+        }
+    }
+    record_result $name $problems
+}
+
+# A failure exits non-zero, says why on stderr and prints no figure.
+proc expect_failure {name arguments {pattern {}}} {
+    lassign [run_measure $arguments] code output errors
+    set problems {}
+    if {$code == 0} {
+        lappend problems "exit code 0, output: [string trim $output]"
+    }
+    if {$code < 0} {
+        lappend problems "measure.tcl could not be run"
+    }
+    if {[string trim $errors] eq ""} {
+        lappend problems "no message on stderr"
+    } elseif {$pattern ne "" && ![regexp -nocase $pattern $errors]} {
+        lappend problems "message does not match '$pattern': [string trim $errors]"
+    }
+    if {[dict size [figures_of $output]] > 0} {
+        lappend problems "figures printed: [string trim $output]"
+    }
+    record_result $name $problems
+}
+
+# ------------------------------------------------------------------------------
+# Tone
+# ------------------------------------------------------------------------------
+
+set period [expr {1.0 / $f_tank}]
+set f_ghz  [expr {$f_tank * 1e-9}]
+
+set sine [tone_record tone_sine.txt [expr {40 * $period}] $f_tank 0.5 0.5]
+expect_figures tone_sine [list tone $sine] [list \
+    [list freq_ghz      $f_ghz  1e-4] \
+    [list amp_p_v       0.5     5e-3] \
+    [list amp_n_v       0.5     5e-3] \
+    [list amp_diff_v    1.0     5e-3] \
+    [list vmax_p_v      1.7     5e-3] \
+    [list vmax_n_v      1.7     5e-3] \
+    [list imbalance_pct below   0.1]]
+
+# bare names and extra columns
+set rows [tone_rows [expr {30 * $period}] $f_tank 0.4 0.4 extra 1]
+set bare [write_record tone_bare.txt {time outp vtune outn i(vdd)} $rows]
+expect_figures tone_bare_names [list tone $bare] [list \
+    [list freq_ghz    $f_ghz  1e-4] \
+    [list amp_p_v     0.4     5e-3] \
+    [list amp_diff_v  0.8     5e-3]]
+
+# unequal drains in both orders
+set imbalance [expr {100.0 * 0.05 / 0.475}]
+set p_larger [tone_record tone_p_larger.txt [expr {40 * $period}] $f_tank 0.5 0.45]
+expect_figures tone_p_larger [list tone $p_larger] [list \
+    [list amp_p_v        0.5         5e-3] \
+    [list amp_n_v        0.45        5e-3] \
+    [list amp_diff_v     0.95        5e-3] \
+    [list imbalance_pct  $imbalance  1e-2]]
+set n_larger [tone_record tone_n_larger.txt [expr {40 * $period}] $f_tank 0.45 0.5]
+expect_figures tone_n_larger [list tone $n_larger] [list \
+    [list amp_p_v        0.45        5e-3] \
+    [list amp_n_v        0.5         5e-3] \
+    [list amp_diff_v     0.95        5e-3] \
+    [list imbalance_pct  $imbalance  1e-2]]
+
+# An even harmonic moves the drain peak about its mean (0.5 - 0.08) away
+# from half the drain's peak-to-peak (0.5), and leaves the difference alone.
+set distorted [tone_record tone_distorted.txt [expr {40 * $period}] $f_tank 0.5 0.5 harmonic 0.08 \
+    grid $f_tank]
+expect_figures tone_distorted [list tone $distorted] [list \
+    [list freq_ghz    $f_ghz  1e-4] \
+    [list amp_p_v     0.42    5e-3] \
+    [list amp_n_v     0.42    5e-3] \
+    [list amp_diff_v  1.0     5e-3] \
+    [list vmax_p_v    1.62    5e-3]]
+
+# A strong fifth harmonic folds the difference back across zero next to
+# each crossing, which must not count as extra cycles. The tolerance is
+# 0.1% because the counted crossing lies where the slope is shallow.
+set ripple [tone_record tone_ripple.txt [expr {40 * $period}] $f_tank 0.5 0.5 ripple -0.12]
+expect_figures tone_ripple [list tone $ripple] [list [list freq_ghz $f_ghz 1e-3]]
+
+# last cycles of the window, after a step in frequency and amplitude
+set switch_time [expr {30 / 2.5e9}]
+set stepped [tone_record tone_stepped.txt [expr {$switch_time + 30 * $period}] 2.5e9 0.5 0.5 \
+    switch_time $switch_time frequency_after $f_tank scale_before 1.2]
+expect_figures tone_last_cycles [list tone $stepped] [list \
+    [list freq_ghz  $f_ghz  1e-4] \
+    [list amp_p_v   0.5     5e-3] \
+    [list vmax_p_v  1.8     5e-3]]
+expect_figures tone_window_to [list tone $stepped -to [expr {$switch_time * 1e9}]n] [list \
+    [list freq_ghz  2.5     1e-4] \
+    [list amp_p_v   0.6     5e-3]]
+expect_figures tone_window_from [list tone $stepped -from [expr {($switch_time + 2 * $period) * 1e9}]n \
+    -cycles 25] [list [list freq_ghz $f_ghz 1e-4]]
+expect_failure tone_window_outside [list tone $stepped -to 1u] truncated
+
+# fewer cycles than the default, still at least five
+set eight [tone_record tone_eight_cycles.txt [expr {8.5 * $period}] $f_tank 0.5 0.5]
+expect_figures tone_eight_cycles [list tone $eight] [list \
+    [list freq_ghz  $f_ghz  1e-4] \
+    [list amp_p_v   0.5     5e-3]]
+expect_failure tone_cycles_not_number [list tone $eight -cycles 9x] number
+expect_failure tone_unknown_option [list tone $eight -cycle 5] "unknown option"
+
+# renamed figures
+expect_figures tone_renamed [list tone $sine -as {freq_ghz f_ghz amp_diff_v swing_v}] [list \
+    [list f_ghz     $f_ghz  1e-4] \
+    [list swing_v   1.0     5e-3] \
+    [list amp_p_v   0.5     5e-3] \
+    [list freq_ghz  absent] \
+    [list amp_diff_v absent]]
+expect_figures tone_renamed_split [list tone $sine -as "{freq_ghz" "f_ghz}"] [list \
+    [list f_ghz     $f_ghz  1e-4] \
+    [list freq_ghz  absent]]
+expect_failure tone_renamed_unknown [list tone $sine -as {freq_mhz f_mhz}] "not one of"
+
+# found in the run folder
+set env(SIGNOFF_DIR) $cases
+expect_figures tone_run_folder [list tone tone_sine.txt] [list [list freq_ghz $f_ghz 1e-4]]
+unset env(SIGNOFF_DIR)
+
+# ------------------------------------------------------------------------------
+# Broken records
+# ------------------------------------------------------------------------------
+
+proc copy_text {name text} {
+    set path [file join $::cases $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set channel [open $sine r]
+set sine_text [read $channel]
+close $channel
+set sine_lines [split [string trimright $sine_text "\n"] "\n"]
+
+# cut mid-number in the last field, which still reads as a number
+set cut_mid [copy_text tone_cut_mid_line.txt [string range $sine_text 0 end-5]]
+expect_failure tone_cut_mid_line [list tone $cut_mid] truncated
+
+# cut between fields
+set cut_field [copy_text tone_cut_field.txt [string range $sine_text 0 end-22]]
+expect_failure tone_cut_between_fields [list tone $cut_field] truncated
+
+# cut at a row end after about three cycles
+set short [copy_text tone_cut_short.txt "[join [lrange $sine_lines 0 120] \n]\n"]
+expect_failure tone_cut_short [list tone $short] truncated
+expect_failure pushing_cut_short [list pushing $sine 1.2 $short 1.32] truncated
+
+set flat_rows {}
+foreach time [time_grid [expr {40 * $period}]] {
+    lappend flat_rows [list $time 1.2 1.2]
+}
+set flat [write_record tone_flat.txt {time v(outp) v(outn)} $flat_rows]
+expect_failure tone_flat [list tone $flat] flat
+expect_failure startup_flat [list startup $flat -enable 1n] flat
+expect_failure pushing_flat [list pushing $sine 1.2 $flat 1.32] flat
+
+# common mode only, each drain moving and the difference still
+set common_rows {}
+foreach time [time_grid [expr {40 * $period}]] {
+    set v [expr {1.2 + 0.3 * sin(2.0 * $pi * $f_tank * $time)}]
+    lappend common_rows [list $time $v $v]
+}
+set common [write_record tone_common.txt {time v(outp) v(outn)} $common_rows]
+expect_failure tone_common_mode [list tone $common] flat
+
+# one drain stuck
+set stuck_rows {}
+foreach row [tone_rows [expr {40 * $period}] $f_tank 0.5 0.5] {
+    lappend stuck_rows [lreplace $row 2 2 1.2]
+}
+set stuck [write_record tone_stuck_drain.txt {time v(outp) v(outn)} $stuck_rows]
+expect_failure tone_stuck_drain [list tone $stuck] flat
+
+expect_failure tone_missing [list tone [file join $cases no_such_record.txt]] "no such file"
+
+set garbled_lines $sine_lines
+set line [lindex $garbled_lines 500]
+lset garbled_lines 500 [string replace $line 20 20 O]
+set garbled [copy_text tone_garbled.txt "[join $garbled_lines \n]\n"]
+expect_failure tone_garbled [list tone $garbled] non-numeric
+
+set nan_lines $sine_lines
+lset nan_lines 300 [regsub {\S+\s*$} [lindex $nan_lines 300] nan]
+set nan_record [copy_text tone_nan.txt "[join $nan_lines \n]\n"]
+expect_failure tone_nan [list tone $nan_record] non-numeric
+
+set huge_lines $sine_lines
+lset huge_lines 250 [regsub {\S+\s*$} [lindex $huge_lines 250] 1.0e+999]
+set huge [copy_text tone_overflow.txt "[join $huge_lines \n]\n"]
+expect_failure tone_overflow [list tone $huge] non-numeric
+
+set short_row_lines $sine_lines
+lset short_row_lines 200 [regsub {\S+\s*$} [lindex $short_row_lines 200] ""]
+set short_row [copy_text tone_short_row.txt "[join $short_row_lines \n]\n"]
+expect_failure tone_missing_field [list tone $short_row] fields
+
+set empty [copy_text tone_empty.txt ""]
+expect_failure tone_empty [list tone $empty] empty
+
+set header_only [copy_text tone_header_only.txt "[lindex $sine_lines 0]\n"]
+expect_failure tone_header_only [list tone $header_only] "no data"
+
+set no_header [copy_text tone_no_header.txt "[join [lrange $sine_lines 1 end] \n]\n"]
+expect_failure tone_no_header [list tone $no_header] header
+
+set backwards_lines $sine_lines
+set swapped [lindex $backwards_lines 400]
+lset backwards_lines 400 [lindex $backwards_lines 401]
+lset backwards_lines 401 $swapped
+set backwards [copy_text tone_backwards.txt "[join $backwards_lines \n]\n"]
+expect_failure tone_time_backwards [list tone $backwards] backwards
+
+expect_failure no_subcommand {} subcommand
+expect_failure unknown_subcommand [list phase $sine] subcommand
+expect_failure tone_missing_column [list tone $sine -p lo_p] "no column"
+expect_failure tone_no_file [list tone] "one FILE"
+
+# ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
+
+# DIV8 as a smoothed square wave from 0 to vcm, its rising edge at an
+# arbitrary phase of the tank. Sharp corners are avoided because linear
+# interpolation across an unresolved corner misplaces the crossing.
+proc divide_rows {stop ratio} {
+    set f_div [expr {$::f_tank / $ratio}]
+    set rows {}
+    foreach row [tone_rows $stop $::f_tank 0.5 0.5] {
+        set phase [expr {2.0 * $::pi * $f_div * [lindex $row 0] + 1.1}]
+        lappend rows [list {*}$row [expr {$::vcm * (0.5 + 0.5 * tanh(6.0 * sin($phase)))}]]
+    }
+    return $rows
+}
+
+set divide8 [write_record divide_ratio8.txt {time v(outp) v(outn) v(div8)} \
+    [divide_rows [expr {24 * 8 * $period}] 8]]
+expect_figures divide_ratio8 [list divide $divide8] [list \
+    [list f_tank_ghz  $f_ghz                  1e-4] \
+    [list f_div_ghz   [expr {$f_ghz / 8.0}]   1e-4] \
+    [list div_ratio   8.0                     1e-4]]
+expect_figures divide_ratio8_level [list divide $divide8 -level 0.3 -periods 4] [list \
+    [list div_ratio   8.0  1e-4]]
+
+set divide9 [write_record divide_ratio9.txt {time outp outn div8} \
+    [divide_rows [expr {6 * 9 * $period}] 9]]
+expect_figures divide_ratio9 [list divide $divide9 -periods 5] [list \
+    [list div_ratio   9.0  1e-4]]
+
+set stuck_rows {}
+foreach row [tone_rows [expr {40 * $period}] $f_tank 0.5 0.5] {
+    lappend stuck_rows [list {*}$row 1.2]
+}
+set divide_stuck [write_record divide_stuck.txt {time v(outp) v(outn) v(div8)} $stuck_rows]
+expect_failure divide_flat [list divide $divide_stuck] flat
+
+set divide_short [write_record divide_short.txt {time v(outp) v(outn) v(div8)} \
+    [divide_rows [expr {1.5 * 8 * $period}] 8]]
+expect_failure divide_one_period [list divide $divide_short] truncated
+
+# cut at a row end after about one and a half DIV8 periods
+set channel [open $divide8 r]
+set divide_lines [split [read $channel] "\n"]
+close $channel
+set divide_cut [copy_text divide_cut_short.txt "[join [lrange $divide_lines 0 470] \n]\n"]
+expect_failure divide_cut_short [list divide $divide_cut] truncated
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+# Drains grow as 1 - exp(-(t - enable) / tau) after enable, so t90 is
+# tau ln 10. A little deterministic noise sits on both drains throughout.
+proc startup_rows {stop enable tau amplitude} {
+    set seed 12345
+    set rows {}
+    foreach time [time_grid $stop] {
+        set grown 0.0
+        if {$time > $enable} {
+            set grown [expr {$amplitude * (1.0 - exp(-($time - $enable) / $tau))}]
+        }
+        set phase [expr {2.0 * $::pi * $::f_tank * $time}]
+        set noise {}
+        foreach drain {p n} {
+            set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+            lappend noise [expr {1e-3 * ($seed / 2147483648.0 - 0.5)}]
+        }
+        lappend rows [list $time \
+            [expr {$::vcm + $grown * sin($phase) + [lindex $noise 0]}] \
+            [expr {$::vcm - $grown * sin($phase) + [lindex $noise 1]}]]
+    }
+    return $rows
+}
+
+set tau    3e-9
+set enable 2e-9
+set t90    [expr {$tau * log(10.0) * 1e9}]
+set startup [write_record startup_exponential.txt {time v(outp) v(outn)} \
+    [startup_rows 30e-9 $enable $tau 0.5]]
+expect_figures startup_exponential [list startup $startup -enable 2n] [list \
+    [list t90_ns      $t90  5e-3] \
+    [list amp_diff_v  1.0   5e-3]]
+
+# At 25 ps steps (15 samples a cycle) each cycle's peak needs refining
+# between samples, or the envelope reads about 0.7% low.
+set step 25e-12
+set coarse [write_record startup_coarse.txt {time v(outp) v(outn)} \
+    [startup_rows 30e-9 $enable $tau 0.5]]
+set step 10e-12
+expect_figures startup_coarse [list startup $coarse -enable 2n] [list \
+    [list t90_ns      $t90  5e-3] \
+    [list amp_diff_v  1.0   5e-3]]
+
+set unsettled [write_record startup_unsettled.txt {time v(outp) v(outn)} \
+    [startup_rows 10e-9 $enable $tau 0.5]]
+expect_failure startup_unsettled [list startup $unsettled -enable 2n] settled
+expect_failure startup_late_enable [list startup $startup -enable 20n] "before enable"
+expect_failure startup_no_enable [list startup $startup] "-enable"
+expect_failure startup_enable_outside [list startup $startup -enable 40n] outside
+
+# ------------------------------------------------------------------------------
+# Supply pushing
+# ------------------------------------------------------------------------------
+
+proc pushing_record {name frequency} {
+    tone_record $name [expr {30.0 / $frequency}] $frequency 0.5 0.5
+}
+
+# falling with supply, steepest between 1.2 and 1.32 V
+set low  [pushing_record pushing_down_108.txt 2.600e9]
+set mid  [pushing_record pushing_down_120.txt 2.590e9]
+set high [pushing_record pushing_down_132.txt 2.5756e9]
+expect_figures pushing_falling [list pushing $low 1.08 $mid 1.2 $high 1.32] [list \
+    [list mhz_per_v  120.0   5e-3] \
+    [list freq1_ghz  2.600   1e-4] \
+    [list freq3_ghz  2.5756  1e-4]]
+
+# rising with supply, steepest between 1.08 and 1.2 V, given out of order
+set low  [pushing_record pushing_up_108.txt 2.580e9]
+set mid  [pushing_record pushing_up_120.txt 2.590e9]
+set high [pushing_record pushing_up_132.txt 2.5906e9]
+expect_figures pushing_rising [list pushing $high 1.32 $low 1.08 $mid 1.2] [list \
+    [list mhz_per_v  [expr {10.0 / 0.12}]  5e-3] \
+    [list freq1_ghz  2.5906                1e-4]]
+expect_figures pushing_renamed [list pushing $low 1.08 $mid 1.2 $high 1.32 -as {freq2_ghz f_typical_ghz}] \
+    [list [list f_typical_ghz 2.590 1e-4] [list freq2_ghz absent]]
+expect_failure pushing_supply_twice [list pushing $low 1.2 $mid 1.2 $high 1.32] twice
+expect_failure pushing_odd [list pushing $low 1.08 $mid] pairs
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+if {[llength $misses] > 0} {
+    puts "missed: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
