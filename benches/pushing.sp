@@ -1,0 +1,47 @@
+vco_macro pushing bench
+* ------------------------------------------------------------------------------
+* pushing.sp   frequency against supply, code 8, VTUNE 0.6 V
+* ------------------------------------------------------------------------------
+* The deck steps its own supply, so the corner's vdd is not used here. All
+* three runs take the same fixed step, which keeps the step error out of the
+* slope.
+
+.param code=8 vtune_v=0.6 trim=4 vsup_v=1.08 en_idle=1 en_time=1n
+
+.include ../ip/vco_core.sp
+.include ../ip/vco_div8.sp
+.include ../ip/vco_macro.sp
+.include harness.sp
+
+.ic v(xdut.outp)=1.15 v(xdut.outn)=0.05
+
+.save v(xdut.outp) v(xdut.outn)
+
+.tran 3p 20n 0 3p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+run
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+wrdata pushing_108.dat outp outn
+
+alterparam vsup_v=1.2
+reset
+run
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+wrdata pushing_120.dat outp outn
+
+alterparam vsup_v=1.32
+reset
+run
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+wrdata pushing_132.dat outp outn
+.endc
+
+.end
