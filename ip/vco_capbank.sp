@@ -10,9 +10,9 @@
 
 .subckt vco_capunit outp outn b bx vss
 
-* unit capacitors, 45 fF per side when on (the LSB)
-xcup  outp  ip  cap_cmim  w=5.5u l=5.5u
-xcun  outn  in  cap_cmim  w=5.5u l=5.5u
+* unit capacitors, 52 fF per side when on (the LSB)
+xcup  outp  ip  cap_cmim  w=5.9u l=5.9u
+xcun  outn  in  cap_cmim  w=5.9u l=5.9u
 
 * differential switch, Ron x Cu keeps the bank Q at 40 or more
 xsw   ip  b  in  vss  sg13_lv_nmos  w=6u l=0.13u ng=3

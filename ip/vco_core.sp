@@ -10,8 +10,8 @@ xvar   outp  outn  vtune  vvar  vss                   vco_varactor
 xbank  outp  outn  b0  b1  b2  b3  vvar  vdd  vss     vco_capbank
 
 * fixed tank capacitance, the rest of 1.87 pF per side at 2.59 GHz
-xcfp   outp  vss  cap_cmim  w=29u l=29u               ; 1.26 pF
-xcfn   outn  vss  cap_cmim  w=29u l=29u
+xcfp   outp  vss  cap_cmim  w=28.4u l=28.4u           ; 1.21 pF
+xcfn   outn  vss  cap_cmim  w=28.4u l=28.4u
 
 * tank wiring to the inductor ports, removed once drawn
 xwtp   outp  vss  cparasitic  c=30f

@@ -1,0 +1,164 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   failing cases found against the plan, and their fixes
+.. ------------------------------------------------------------------------------
+
+==============================
+VCO macro design review record
+==============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by hunting one kind of failure at a
+time: ordinary operation, limits and mode changes, and budgets. Each failing
+case below was worked through by hand or against the kit's files, and the plan
+was changed to the fix before any circuit was drawn. No limit of the
+specification was eased.
+
+The table lists each case with its severity, the fix and the run that covers
+it. "Not built yet" marks a case whose part belongs to a later step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Inductor halves of 1.0 nH at k = 0.5 make 3.0 nH, so code 15 stays
+       above 2.50 GHz at every corner and Rp falls to about 490 ohm.
+     - high
+     - Halves of 1.33 nH at k = 0.5 with 3.25 ohm each, 4.0 nH and Q 10 at
+       2.59 GHz.
+     - tank bench (L_diff and resonance at 1.87 pF a side), own row
+       tank_inductance; coverage rows.
+   * - R2
+     - Amplitude and start-up were budgeted at 2.59 GHz with Rp = 650 ohm.
+       At code 15 on the slow corners Rp is about 475 ohm, so the swing
+       falls under 0.8 V and growth is too slow.
+     - high
+     - Pair sized at code 15 on ss_hot (amplitude) and ss_cold (start-up).
+     - startup bench at code 15 at every corner (rows startup, amplitude).
+   * - R3
+     - The model's 1/(2 pi sqrt(LC)) misses the inductor-loss pull and the
+       harmonic pull of the class-C current, against a 0.3% agreement row.
+     - high
+     - Zero-phase frequency with the inductor's Rs and the pull from a
+       driven core bench, target 0.15%.
+     - not built yet (model step): model_agreement and trim_residual stay in
+       the pending list.
+   * - R4
+     - With the centre tap at VDD the off device sees more than 1.5 V
+       between drain and source (1.70 V at tt, 1.85 V at ff_cold).
+     - high
+     - rppd head resistor at the decoupled centre tap, peak VDS and VGD
+       printed and held.
+     - function bench, own rows stress_vds and stress_vgd at every corner.
+   * - R5
+     - A current-fed tap has about 10 kohm source resistance, so the gate
+       network draws it down at EN and start-up reaches 28 to 38 ns at
+       ss_cold.
+     - medium
+     - 15 pF on each VC tap, R_gate x C_gate of 2 ns or less, EN switch
+       between tap and gate resistor, IREF 1 us ahead of EN.
+     - startup bench from EN with the taps settled; bias bench
+       (gate_settle_ns, droop_pct).
+   * - R6
+     - At 90 s a transient the whole run takes 34 to 44 min on 8 cores.
+     - high
+     - Initial condition near the steady swing, about 20 measured cycles,
+       3-run trim search, coverage at its row points, CPU table per step.
+     - CPU table in the README.
+   * - R7
+     - Gear at 3 ps moves the frequency by 0.08 to 0.10%, so a halving check
+       at 0.05% fails.
+     - medium
+     - Trapezoidal integration at 3 ps wherever frequency is compared.
+     - make halving (function bench at 3 ps and 1.5 ps), result in the
+       README.
+   * - R8
+     - band_trim with DIV8 flat ends with done and code 0000 as if valid,
+       or hangs, and a target beyond the band ends silently.
+     - medium
+     - no_clock and out_of_range outputs, a fifth window for code 0 or 15,
+       done always asserted.
+     - not built yet (logic step).
+
+2. Second review of the plan
+============================
+
+A second reading of the plan against the specification found four more
+cases. Each was run where a short simulation could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Coverage, start-up, amplitude, balance, pushing and trim residual are
+       specified on extracted transistors, but the plan runs them once, on
+       the schematic core. A drawn core that adds 60 fF a side passes DRC and
+       LVS while the release misses coverage or balance.
+     - high
+     - Once vco_core is drawn, a configuration of kind analog holds its
+       extracted netlist inside the macro, these rows run there, and the
+       CPU table counts them twice.
+     - not built yet (layout step), listed in the pending list.
+   * - R10
+     - Code overlap rests on a tuning range that transistors only see at
+       VTUNE 0.6 V. A varactor that flattens at full swing could leave
+       15 MHz of overlap while the model shows 30 MHz.
+     - medium
+     - Codes 0, 8 and 15 at VTUNE 0.1 and 1.1 V on transistors at every
+       corner, with an own row holding each range 20 MHz above the largest
+       adjacent code step.
+     - not built yet (model step), listed in the pending list.
+   * - R11
+     - The 1.5 V device limit was checked only at ff_cold. Slow devices on
+       low rppd at 1.32 V draw the least current, drop the least across the
+       head resistor and swing highest.
+     - high
+     - The function bench also runs at ss_hot and ss_cold at 1.32 V, held
+       by an own row.
+     - own row stress_vds_slow_high_supply.
+   * - R12
+     - VC sized for slow-cold start-up leaves the pair resting above
+       threshold at tt and ff, which is class AB, and no row shows it.
+     - medium
+     - A higher start tap that drops to a class-C tap once the swing has
+       built up, with the conduction angle printed and held below 180 deg.
+     - still open, listed in the pending list.
+
+3. Changes found in design
+==========================
+
+The first transistor runs changed one part of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A plain rppd string sets VC in proportion to the sheet resistance,
+       which moves against the pair's threshold: VC is lowest at ss (low
+       rppd) where the threshold is highest. With the pair sized for ff_cold
+       the macro did not start at ss_cold, and a pair sized for ss_cold
+       pulled the tap down to 0.1 V at ff_cold and stopped.
+     - high
+     - The string stands on a diode-connected replica of a pair finger
+       (4 um), so VC follows the threshold: 0.68 V at tt, 0.75 V at ss_cold,
+       0.67 V at ss_hot and ff_cold.
+     - startup bench at ss_cold, function bench at ff_cold, bias bench.
