@@ -23,6 +23,11 @@ rsup   vsup_src  vdd      0.5
 iiref  0         iref     {iref}
 riref  iref      0        100meg
 
+* Newton starts the current-fed string from 0 V, where its replica diode is off
+* and IREF is driven far above the supply. The guess starts the bias nodes near
+* their level at every corner.
+.nodeset v(iref)=0.8 v(xdut.vc1)=0.75 v(xdut.vc2)=0.75 v(xdut.vvar)=0.72
+
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------

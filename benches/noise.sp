@@ -20,7 +20,10 @@ vco_macro phase noise estimate
 * test current across the drains, open in the transient
 itest  xdut.outp xdut.outn dc 0 ac 1
 
-.ic v(xdut.outp)=1.15 v(xdut.outn)=0.05
+* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
+* about 1 V differential. Drains forced by .ic made the operating point fail on
+* some mismatch samples, so the run starts from the plain operating point.
+ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn) v(temp_node)
 

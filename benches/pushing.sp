@@ -13,7 +13,10 @@ vco_macro pushing bench
 .include ../ip/vco_macro.sp
 .include harness.sp
 
-.ic v(xdut.outp)=1.15 v(xdut.outn)=0.05
+* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
+* about 1 V differential. Drains forced by .ic made the operating point fail on
+* some mismatch samples, so the run starts from the plain operating point.
+ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn)
 

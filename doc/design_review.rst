@@ -91,7 +91,9 @@ it. "Not built yet" marks a case whose part belongs to a later step.
 ============================
 
 A second reading of the plan against the specification found four more
-cases. Each was run where a short simulation could show it.
+cases. R11 and R12 were each shown by one short run of the schematic. R9 and
+R10 belong to parts that are not built yet, so they were not simulated, and
+each stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -128,14 +130,17 @@ cases. Each was run where a short simulation could show it.
      - high
      - The function bench also runs at ss_hot and ss_cold at 1.32 V, held
        by an own row.
-     - own row stress_vds_slow_high_supply.
+     - own row stress_vds_slow_high_supply, 1.43 V at ss_hot and 1.32 V on
+       the schematic.
    * - R12
      - VC sized for slow-cold start-up leaves the pair resting above
        threshold at tt and ff, which is class AB, and no row shows it.
      - medium
      - A higher start tap that drops to a class-C tap once the swing has
        built up, with the conduction angle printed and held below 180 deg.
-     - still open, listed in the pending list.
+     - still open, listed in the pending list. The function deck with one
+       pair device's current saved gives a conduction angle of 255 deg at
+       tt, 248 deg at ss_cold and 246 deg at ff_cold (schematic).
 
 3. Changes found in design
 ==========================

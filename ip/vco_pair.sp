@@ -8,17 +8,17 @@
 
 .subckt vco_pair outp outn vc1 vc2 vss
 
-* M1 (drain outp, gate from outn), 4 x 10 um
-xm1a  outp  gp  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4   ; starts at ss_cold, no collapse at ff_cold
-xm1b  outp  gp  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
-xm1c  outp  gp  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
-xm1d  outp  gp  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
+* M1 (drain outp, gate from outn), 4 x 11 um
+xm1a  outp  gp  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4   ; t90 under 30 ns at ss_hot, no collapse at ff_cold
+xm1b  outp  gp  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
+xm1c  outp  gp  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
+xm1d  outp  gp  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
 
 * M2 (drain outn, gate from outp), mirror of M1
-xm2a  outn  gn  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
-xm2b  outn  gn  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
-xm2c  outn  gn  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
-xm2d  outn  gn  vss  vss  sg13_lv_nmos  w=10u l=0.13u ng=4
+xm2a  outn  gn  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
+xm2b  outn  gn  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
+xm2c  outn  gn  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
+xm2d  outn  gn  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4
 
 * gate coupling, 4 x Cgs for a coupling ratio of 0.8
 xcc1  gp  outn  cap_cmim  w=13u l=13u                     ; 254 fF
