@@ -143,8 +143,9 @@ ngspice run on one thread and eight runs at a time on 8 cores.
 
 The whole `signoff run` took 6.0 min of wall time and 45.5 CPU-minutes on
 8 cores, with the planted fault's run included. The 3-step trim search of
-the balance bench takes two thirds of it. `make check` adds a few seconds for
-the extractor's tests.
+the balance bench takes two thirds of it. The whole of `.ci/run` (extractor
+tests and `signoff run`) in a clean clone with an empty HOME took 7.1 min of
+wall time and 53.4 CPU-minutes on 8 cores.
 
 ## 6. Integration step
 
