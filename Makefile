@@ -43,7 +43,7 @@ signoff:
 halving:
 	mkdir -p build/halving
 	sed -e 's/^\.tran 3p 20n 0 3p/.tran 1.5p 20n 0 1.5p/' \
-	    -e 's#\.\./ip/#$$ROOT/ip/#' -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
+	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/function.sp > build/halving/function_half.sp
 	printf '%s\n' 'include = "signoff/vco.toml"' '[[bench]]' 'name = "function_half"' \
 	    'deck = "build/halving/function_half.sp"' \

@@ -6,17 +6,9 @@ vco_macro balance bench
 * part. A higher trim code raises VC1 and lowers VC2, which strengthens M1 and
 * shrinks the swing on its drain (outp). The last run's record is the figure.
 
-.param code=8 vtune_v=0.6 trim=4 vsup_v={vdd} en_idle=1 en_time=1n
+.param code=8 vtune_v=0.6 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
 
-.include ../ip/vco_core.sp
-.include ../ip/vco_div8.sp
-.include ../ip/vco_macro.sp
 .include harness.sp
-
-* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
-* about 1 V differential. Drains forced by .ic made the operating point fail on
-* some mismatch samples, so the run starts from the plain operating point.
-ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn)
 
@@ -46,9 +38,6 @@ while run_count < 3
       let trim_code = trim_code + step
     else
       let trim_code = trim_code - step
-    end
-    if trim_code > 7
-      let trim_code = 7
     end
     let step = 1
     alterparam trim = $&trim_code

@@ -3,17 +3,9 @@ vco_macro coverage bench
 * coverage.sp   band edges, code 15 at 0.1 V and code 0 at 1.1 V
 * ------------------------------------------------------------------------------
 
-.param code=15 vtune_v=0.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n
+.param code=15 vtune_v=0.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
 
-.include ../ip/vco_core.sp
-.include ../ip/vco_div8.sp
-.include ../ip/vco_macro.sp
 .include harness.sp
-
-* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
-* about 1 V differential. Drains forced by .ic made the operating point fail on
-* some mismatch samples, so the run starts from the plain operating point.
-ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn)
 

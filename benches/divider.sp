@@ -49,8 +49,7 @@ xdtyp    clktyp  divtyp  vdiv  0  vco_div8
 xityp    outtyp  divtyp  vdd   0  sg13g2_inv_1
 xwtyp    divtyp  0  cparasitic  c=5f
 
-* Each stage's dynamic node starts low. With no state given, the operating
-* point does not converge at ss_cold.
+* Each stage's dynamic node starts low, so every run starts from one state.
 .ic v(xdfast.xdiv1.q)=0 v(xdfast.xdiv2.q)=0 v(xdfast.xdiv3.q)=0
 .ic v(xdslow.xdiv1.q)=0 v(xdslow.xdiv2.q)=0 v(xdslow.xdiv3.q)=0
 .ic v(xdtyp.xdiv1.q)=0  v(xdtyp.xdiv2.q)=0  v(xdtyp.xdiv3.q)=0

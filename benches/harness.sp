@@ -1,8 +1,12 @@
 * ------------------------------------------------------------------------------
 * harness.sp   supply, bias current, pins and loads of the macro
 * ------------------------------------------------------------------------------
-* A deck sets code, vtune_v, trim, vsup_v, en_idle and en_time before it
-* includes this file.
+* A deck sets code, vtune_v, trim, vsup_v, en_idle, en_time and kick_a before
+* it includes this file.
+
+.include ../ip/vco_core.sp
+.include ../ip/vco_div8.sp
+.include ../ip/vco_macro.sp
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -59,6 +63,10 @@ ctn    vtune     0        10p
 * ------------------------------------------------------------------------------
 * Macro and its loads
 * ------------------------------------------------------------------------------
+
+* A 0.9 pC kick of kick_a across the drains at t = 0 puts the tank near its
+* steady swing of about 1 V differential. The startup bench sets it to 0.
+ikick  xdut.outn xdut.outp pulse(0 {kick_a} 0 20p 20p 40p 1)
 
 xdut   vdd 0 iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8   vco_macro
 

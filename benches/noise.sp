@@ -10,20 +10,12 @@ vco_macro phase noise estimate
 * formula, L = 10 log(2FkT/Ps (f0 / (2 Q df))^2), with Ps = A^2 / (2 Rp) and
 * Q = Rp / (2 pi f0 L) with L = 4 nH.
 
-.param code=8 vtune_v=0.6 trim=4 vsup_v={vdd} en_idle=1 en_time=1n
+.param code=8 vtune_v=0.6 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
 
-.include ../ip/vco_core.sp
-.include ../ip/vco_div8.sp
-.include ../ip/vco_macro.sp
 .include harness.sp
 
 * test current across the drains, open in the transient
 itest  xdut.outp xdut.outn dc 0 ac 1
-
-* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
-* about 1 V differential. Drains forced by .ic made the operating point fail on
-* some mismatch samples, so the run starts from the plain operating point.
-ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn) v(temp_node)
 

@@ -6,17 +6,9 @@ vco_macro pushing bench
 * three runs take the same fixed step, which keeps the step error out of the
 * slope.
 
-.param code=8 vtune_v=0.6 trim=4 vsup_v=1.08 en_idle=1 en_time=1n
+.param code=8 vtune_v=0.6 trim=4 vsup_v=1.08 en_idle=1 en_time=1n kick_a=15m
 
-.include ../ip/vco_core.sp
-.include ../ip/vco_div8.sp
-.include ../ip/vco_macro.sp
 .include harness.sp
-
-* A 0.9 pC kick across the tank at t = 0 starts it near its steady swing of
-* about 1 V differential. Drains forced by .ic made the operating point fail on
-* some mismatch samples, so the run starts from the plain operating point.
-ikick  xdut.outn xdut.outp pulse(0 15m 0 20p 20p 40p 1)
 
 .save v(xdut.outp) v(xdut.outn)
 

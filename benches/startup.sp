@@ -9,11 +9,8 @@ vco_macro startup bench
 * (4kT/Rp with Rp near 500 ohm). Held for 10 ps, a sample of sigma 1.3 uA
 * gives the same one-sided density, 2 sigma^2 x 10 ps.
 
-.param code=15 vtune_v=0.1 trim=4 vsup_v={vdd} en_idle=0 en_time=2n
+.param code=15 vtune_v=0.1 trim=4 vsup_v={vdd} en_idle=0 en_time=2n kick_a=0
 
-.include ../ip/vco_core.sp
-.include ../ip/vco_div8.sp
-.include ../ip/vco_macro.sp
 .include harness.sp
 
 inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)

@@ -114,3 +114,14 @@ Each TSPC stage first drove the next stage's clock input from its dynamic
 node, which did not swing rail to rail at 3.5 GHz at ss_hot. A static inverter
 was added at the output of every stage, so the dynamic node only drives the
 stage's own feedback and that inverter.
+
+1.12 Divider at ss_cold
+-----------------------
+
+The plan holds the divider's toggle rate at 3.5 GHz at ss_hot, taken as its
+slowest corner. The divider bench run at ss_cold divides the 3.5 GHz input by
+12.1, while it divides by 8 at 3.2 GHz there and at 3.5 GHz at ss_hot. Cold,
+slow devices at 1.08 V are the slower case for the TSPC stages. The own row
+divider_toggle now holds ss_cold as well and is unmet there. The macro still
+divides correctly at ss_cold, where the tank reaches at most 2.79 GHz
+(function row). The first stage is not resized yet.

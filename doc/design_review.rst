@@ -145,7 +145,7 @@ each stands in the pending list.
 3. Changes found in design
 ==========================
 
-The first transistor runs changed one part of the plan.
+The first transistor runs changed two parts of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,11 @@ The first transistor runs changed one part of the plan.
        (4 um), so VC follows the threshold: 0.68 V at tt, 0.75 V at ss_cold,
        0.67 V at ss_hot and ff_cold.
      - startup bench at ss_cold, function bench at ff_cold, bias bench.
+   * - R14
+     - The plan holds the divider's 3.5 GHz toggle rate at ss_hot alone.
+       At ss_cold the chain divides a 3.5 GHz input by 12.1 and a 3.2 GHz
+       input by 8, so the slow, cold corner sets the margin.
+     - medium
+     - The own row divider_toggle holds ss_cold too. The first TSPC stage
+       is still to be resized.
+     - divider bench at ss_hot and ss_cold, listed in the pending list.

@@ -89,10 +89,12 @@ extracted yet, and the model rows are not built.
 | stress_vds_slow_high_supply (own) | 1.5 V or less | 1.432 V        | ss_hot at 1.32 V     |
 | tank_inductance (own)        | 3.96 to 4.04 nH    | 4.000 nH       | tt                   |
 | bias_headroom (own)          | 0.8 V or less      | 0.792 V        | ss_cold              |
-| divider_toggle (own)         | 7.96 to 8.04       | 8.000          | ss_hot               |
+| divider_toggle (own)         | 7.96 to 8.04       | 12.1, unmet    | ss_cold              |
 
 The phase noise is a Leeson estimate from .noise and the tank's Rp, not a
-periodic noise analysis. The trim, model, logic, flow and layout rule rows are
+periodic noise analysis. divider_toggle divides a 3.5 GHz input by 8 at
+ss_hot but not at ss_cold, where it divides correctly at 3.2 GHz, and it
+stands in signoff/pending. The tank reaches at most 2.79 GHz at ss_cold. The trim, model, logic, flow and layout rule rows are
 not measured yet and stand in signoff/pending, as do the drawn core, the
 three later planted faults, the transistor check of each code's tuning range
 and the class-C conduction angle. The function deck at tt, run with one pair
@@ -128,24 +130,25 @@ ngspice run on one thread and eight runs at a time on 8 cores.
 
 | Bench    | Runs | CPU time, min | Per run, s |
 |----------|------|---------------|------------|
-| balance  | 40   | 30.8          | 46         |
-| startup  | 4    | 4.1           | 62         |
-| pushing  | 4    | 4.0           | 60         |
-| coverage | 4    | 2.5           | 38         |
-| function | 6    | 1.9           | 19         |
-| buffer   | 4    | 0.5           | 8          |
+| balance  | 40   | 31.4          | 47         |
+| startup  | 4    | 4.2           | 62         |
+| pushing  | 4    | 3.8           | 57         |
+| coverage | 4    | 2.6           | 39         |
+| function | 6    | 2.0           | 20         |
+| buffer   | 4    | 0.6           | 8          |
+| divider  | 2    | 0.5           | 16         |
+| noise    | 1    | 0.4           | 23         |
 | power    | 1    | 0.3           | 18         |
-| noise    | 1    | 0.3           | 18         |
-| bias     | 4    | 0.2           | 3          |
-| divider  | 1    | 0.2           | 14         |
+| bias     | 4    | 0.2           | 4          |
 | tank     | 1    | 0.0           | 0.2        |
-| Total    | 70   | 44.9          |            |
+| Total    | 71   | 46.0          |            |
 
-The whole `signoff run` took 6.0 min of wall time and 45.5 CPU-minutes on
+The whole `signoff run` took 6.1 min of wall time and 46.7 CPU-minutes on
 8 cores, with the planted fault's run included. The 3-step trim search of
 the balance bench takes two thirds of it. The whole of `.ci/run` (extractor
 tests and `signoff run`) in a clean clone with an empty HOME took 7.1 min of
-wall time and 53.4 CPU-minutes on 8 cores.
+wall time and 53.4 CPU-minutes on 8 cores, in the run before the divider's
+ss_cold run was added.
 
 ## 6. Integration step
 
