@@ -23,7 +23,7 @@ xrbn  in  bx  vss  rppd  w=0.5u l=40u b=0
 
 .ends vco_capunit
 
-.subckt vco_capbank outp outn b0 b1 b2 b3 vvar vdd vss
+.subckt vco_capbank outp outn b0 b1 b2 b3 vvar vss
 
 * off-state bias levels, inverters on the VVAR rail
 xbp0  bx0  b0  vvar  vvar  sg13_lv_pmos  w=0.5u l=0.13u
@@ -57,9 +57,5 @@ xu3e  outp  outn  b3  bx3  vss  vco_capunit
 xu3f  outp  outn  b3  bx3  vss  vco_capunit
 xu3g  outp  outn  b3  bx3  vss  vco_capunit
 xu3h  outp  outn  b3  bx3  vss  vco_capunit
-
-* wiring estimate along the bank, removed once drawn
-xwbp  outp  vss  cparasitic  c=20f
-xwbn  outn  vss  cparasitic  c=20f
 
 .ends vco_capbank

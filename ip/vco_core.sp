@@ -3,18 +3,14 @@
 * ------------------------------------------------------------------------------
 * This is the drawn block. The inductor and the head resistor sit outside it.
 
-.subckt vco_core outp outn vc1 vc2 vvar vtune b0 b1 b2 b3 vdd vss
+.subckt vco_core outp outn vc1 vc2 vvar vtune b0 b1 b2 b3 vss
 
 xpair  outp  outn  vc1  vc2  vss                      vco_pair
 xvar   outp  outn  vtune  vvar  vss                   vco_varactor
-xbank  outp  outn  b0  b1  b2  b3  vvar  vdd  vss     vco_capbank
+xbank  outp  outn  b0  b1  b2  b3  vvar  vss          vco_capbank
 
 * fixed tank capacitance, the rest of 1.87 pF per side at 2.59 GHz
 xcfp   outp  vss  cap_cmim  w=28.4u l=28.4u           ; 1.21 pF
 xcfn   outn  vss  cap_cmim  w=28.4u l=28.4u
-
-* tank wiring to the inductor ports, removed once drawn
-xwtp   outp  vss  cparasitic  c=30f
-xwtn   outn  vss  cparasitic  c=30f
 
 .ends vco_core

@@ -8,7 +8,7 @@
 xbias  iref  en  t0  t1  t2  vc1  vc2  vvar  vdd  vss            vco_bias
 
 * drawn core and the lumped inductor
-xcore  outp  outn  vc1  vc2  vvar  vtune  b0  b1  b2  b3  vdd  vss  vco_core
+xcore  outp  outn  vc1  vc2  vvar  vtune  b0  b1  b2  b3  vss       vco_core
 xind   outp  outn  tap                                          vco_inductor
 
 * head resistor, sets the tap near 0.6 V at tt so the drain peak stays under 1.5 V

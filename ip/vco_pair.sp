@@ -28,8 +28,4 @@ xcc2  gn  outp  cap_cmim  w=13u l=13u
 xrg1  vc1  gp  vss  rppd  w=0.5u l=11u b=0                ; 5.8 kohm
 xrg2  vc2  gn  vss  rppd  w=0.5u l=11u b=0
 
-* wiring estimate, removed once drawn
-xwg1  gp    vss  cparasitic  c=8f
-xwg2  gn    vss  cparasitic  c=8f
-
 .ends vco_pair

@@ -19,8 +19,4 @@ xcv2  outn  gvn  cap_cmim  w=12.7u l=12.7u
 xrv1  vvar  gvp  vss  rppd  w=0.5u l=40u b=0                  ; 21 kohm
 xrv2  vvar  gvn  vss  rppd  w=0.5u l=40u b=0
 
-* wiring estimate, removed once drawn
-xwv1  gvp   vss  cparasitic  c=4f
-xwv2  gvn   vss  cparasitic  c=4f
-
 .ends vco_varactor

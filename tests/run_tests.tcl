@@ -511,6 +511,167 @@ expect_failure startup_no_enable [list startup $startup] "-enable"
 expect_failure startup_enable_outside [list startup $startup -enable 40n] outside
 
 # ------------------------------------------------------------------------------
+# Growth from the noise floor
+# ------------------------------------------------------------------------------
+
+# The envelope of each drain follows dA/dt = (A/tau)(1 - (A/A_ss)^2) from
+# initial after enable. Its 90% time is (tau/2) ln((A_ss^2/initial^2 - 1)
+# / (1/0.81 - 1)) and it enters the 2% band (tau/2) ln(0.2346/0.0412)
+# after that. The fit band's own curvature reads tau about 0.7% long.
+proc growth_rows {stop enable tau amplitude initial} {
+    set ratio [expr {($amplitude / $initial) ** 2 - 1.0}]
+    set rows {}
+    foreach time [time_grid $stop] {
+        set grown $initial
+        if {$time > $enable} {
+            set grown [expr {$amplitude / sqrt(1.0 + $ratio * exp(-2.0 * ($time - $enable) / $tau))}]
+        }
+        set phase [expr {2.0 * $::pi * $::f_tank * $time + 0.4}]
+        lappend rows [list $time [expr {$::vcm + $grown * sin($phase)}] \
+            [expr {$::vcm - $grown * sin($phase)}]]
+    }
+    return $rows
+}
+
+set growth_tau 2e-9
+set growth [write_record growth_van_der_pol.txt {time v(outp) v(outn)} \
+    [growth_rows 40e-9 $enable $growth_tau 0.5 1e-4]]
+set growth_t90 [expr {$growth_tau / 2.0 * log((0.5 / 1e-4) ** 2 / (1.0 / 0.81 - 1.0)) * 1e9}]
+set growth_approach [expr {$growth_tau / 2.0 * log((1.0 / 0.81 - 1.0) / (1.0 / 0.98 ** 2 - 1.0)) * 1e9}]
+expect_figures startup_van_der_pol [list startup $growth -enable 2n] [list \
+    [list t90_ns      $growth_t90  5e-3] \
+    [list amp_diff_v  1.0          5e-3]]
+expect_figures growth_van_der_pol [list growth $growth -enable 2n] [list \
+    [list growth_tau_ns  2.0               1.5e-2] \
+    [list approach_ns    $growth_approach  0.25] \
+    [list t90_ns         absent]]
+
+set growth_slow [write_record growth_slow.txt {time v(outp) v(outn)} \
+    [growth_rows 80e-9 $enable 4e-9 0.5 1e-4]]
+expect_figures growth_slow [list growth $growth_slow -enable 2n] [list \
+    [list growth_tau_ns  4.0  1.5e-2]]
+
+# A rise with no exponential part leaves too few points in the fit band.
+expect_failure growth_no_exponential [list growth $startup -enable 2n] "cannot be timed"
+expect_failure growth_flat [list growth $flat -enable 1n] flat
+expect_failure growth_unsettled [list growth $unsettled -enable 2n] settled
+expect_failure growth_no_enable [list growth $growth] "-enable"
+
+# ------------------------------------------------------------------------------
+# Conduction angle
+# ------------------------------------------------------------------------------
+
+# Channel currents of two devices in antiphase, each a pulse of angle
+# degrees per cycle about its own centre: a cosine top (the current of a
+# linear device driven past cut-off) or a flat one. Flat edges get samples
+# 0.05 ps either side, as ngspice's breakpoints would give them.
+proc pulse_current {phase angle shape peak} {
+    set half [expr {$angle / 360.0 * $::pi}]
+    set wrapped [expr {atan2(sin($phase), cos($phase))}]
+    if {abs($wrapped) >= $half} {
+        return 0.0
+    }
+    if {$shape eq "flat"} {
+        return $peak
+    }
+    expr {$peak * (cos($wrapped) - cos($half)) / (1.0 - cos($half))}
+}
+
+proc conduction_rows {cycles angle_a shape_a angle_b shape_b} {
+    set stop [expr {$cycles / $::f_tank}]
+    set times [time_grid $stop]
+    for {set k 0} {$k <= $cycles} {incr k} {
+        foreach angle [list $angle_a $angle_b] centre {0.0 0.5} {
+            foreach side {-1 1} {
+                set edge [expr {($k + $centre + $side * $angle / 720.0) / $::f_tank}]
+                if {$edge > 0.1e-12 && $edge < $stop - 0.1e-12} {
+                    lappend times [expr {$edge - 0.05e-12}] [expr {$edge + 0.05e-12}]
+                }
+            }
+        }
+    }
+    set rows {}
+    foreach time [lsort -real -unique $times] {
+        set phase [expr {2.0 * $::pi * $::f_tank * $time}]
+        lappend rows [list $time \
+            [pulse_current $phase $angle_a $shape_a 4e-3] \
+            [pulse_current [expr {$phase - $::pi}] $angle_b $shape_b 4e-3]]
+    }
+    return $rows
+}
+
+# 1% and 5% angles of a cosine pulse, and its fundamental over its mean
+proc cosine_angle {angle fraction} {
+    set c [expr {cos($angle / 360.0 * $::pi)}]
+    expr {2.0 * acos($c + $fraction * (1.0 - $c)) * 180.0 / $::pi}
+}
+proc cosine_ratio {angle} {
+    set theta [expr {$angle / 360.0 * $::pi}]
+    expr {($theta - sin($theta) * cos($theta)) / (sin($theta) - $theta * cos($theta))}
+}
+
+set step 2e-12
+set cosine [write_record conduction_cosine.txt {time i1 i2} \
+    [conduction_rows 12 150 cosine 150 cosine]]
+expect_figures conduction_cosine_150 [list conduction $cosine -cycles 10] [list \
+    [list angle_1pct_deg  [cosine_angle 150 0.01]  5e-3] \
+    [list angle_5pct_deg  [cosine_angle 150 0.05]  5e-3] \
+    [list i1_i0           1.689                    2e-3] \
+    [list a_peak_ma       4.0                      2e-3]]
+
+set flat_pulse [write_record conduction_flat.txt {time i1 i2} \
+    [conduction_rows 12 150 flat 150 flat]]
+expect_figures conduction_flat_150 [list conduction $flat_pulse -cycles 10] [list \
+    [list angle_1pct_deg  150.0  5e-3] \
+    [list angle_5pct_deg  150.0  5e-3] \
+    [list i1_i0           1.476  2e-3] \
+    [list a_dc_ma         [expr {4.0 * 150.0 / 360.0}]  2e-3]]
+
+# a wider pulse on either device, and the worst one picked
+set wider_a [write_record conduction_wider_a.txt {time i1 i2} \
+    [conduction_rows 12 200 cosine 150 cosine]]
+expect_figures conduction_wider_first [list conduction $wider_a -cycles 10] [list \
+    [list angle_1pct_deg    [cosine_angle 200 0.01]  5e-3] \
+    [list a_angle_1pct_deg  [cosine_angle 200 0.01]  5e-3] \
+    [list b_angle_1pct_deg  [cosine_angle 150 0.01]  5e-3] \
+    [list i1_i0             [cosine_ratio 200]       2e-3] \
+    [list b_i1_i0           1.689                    2e-3]]
+set wider_b [write_record conduction_wider_b.txt {time i_m1 i_m2} \
+    [conduction_rows 12 150 cosine 200 cosine]]
+expect_figures conduction_wider_second [list conduction $wider_b -a i_m1 -b i_m2 -cycles 10] [list \
+    [list angle_1pct_deg    [cosine_angle 200 0.01]  5e-3] \
+    [list a_angle_1pct_deg  [cosine_angle 150 0.01]  5e-3] \
+    [list b_angle_1pct_deg  [cosine_angle 200 0.01]  5e-3] \
+    [list i1_i0             [cosine_ratio 200]       2e-3] \
+    [list a_i1_i0           1.689                    2e-3]]
+set step 10e-12
+
+# broken records
+set channel [open $cosine r]
+set cosine_lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+set cosine_cut [copy_text conduction_cut.txt [string range [join $cosine_lines \n] 0 end-7]]
+expect_failure conduction_truncated [list conduction $cosine_cut -cycles 10] truncated
+set cosine_short [copy_text conduction_short.txt "[join [lrange $cosine_lines 0 600] \n]\n"]
+expect_failure conduction_too_few_cycles [list conduction $cosine_short -cycles 10] truncated
+expect_failure conduction_missing_column [list conduction $cosine -b i3] "no column"
+
+set negative_rows {}
+foreach row [conduction_rows 12 150 cosine 150 cosine] {
+    lassign $row time a b
+    lappend negative_rows [list $time [expr {-$a}] $b]
+}
+set negative [write_record conduction_negative.txt {time i1 i2} $negative_rows]
+expect_failure conduction_negative [list conduction $negative -cycles 10] "conducting sign"
+
+set off_rows {}
+foreach row [conduction_rows 12 150 cosine 150 cosine] {
+    lappend off_rows [lreplace $row 2 2 0.0]
+}
+set off [write_record conduction_one_off.txt {time i1 i2} $off_rows]
+expect_failure conduction_one_device_off [list conduction $off -cycles 10] flat
+
+# ------------------------------------------------------------------------------
 # Supply pushing
 # ------------------------------------------------------------------------------
 

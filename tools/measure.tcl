@@ -9,7 +9,9 @@ set usage {usage:
   tclsh tools/measure.tcl tone    FILE ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl divide  FILE ?-p outp? ?-n outn? ?-div div8? ?-level V? ?-from T? ?-to T? ?-periods 20? ?-as PAIRS?
   tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-to T? ?-cycles 20? ?-as PAIRS?
-  tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
+  tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl conduction FILE ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
 
 # ------------------------------------------------------------------------------
 # Subcommand table
@@ -22,13 +24,21 @@ set commands {
              figures {f_tank_ghz f_div_ghz div_ratio}}
     startup {options {-p -n -enable -to -cycles -as}
              figures {t90_ns amp_diff_v}}
+    growth  {options {-p -n -enable -to -cycles -as}
+             figures {growth_tau_ns approach_ns}}
     pushing {options {-p -n -from -to -cycles -as}
              figures {mhz_per_v}}
+    conduction {options {-a -b -from -to -cycles -as}
+             figures {angle_1pct_deg angle_5pct_deg i1_i0 a_angle_1pct_deg b_angle_1pct_deg
+                      a_angle_5pct_deg b_angle_5pct_deg a_i1_i0 b_i1_i0 a_peak_ma b_peak_ma
+                      a_dc_ma b_dc_ma}}
 }
 
 set defaults {
     -p        outp
     -n        outn
+    -a        i1
+    -b        i2
     -div      div8
     -level    {}
     -from     {}
@@ -45,6 +55,9 @@ set least_samples      8
 set settle_tolerance   0.02
 set t90_fraction       0.9
 set hysteresis         0.1
+set growth_band        {0.01 0.2}
+set least_growth_points 4
+set conduction_levels  {0.01 0.05}
 
 # ------------------------------------------------------------------------------
 # Messages and numbers
@@ -590,13 +603,15 @@ proc envelope {times diff crossings} {
     return $points
 }
 
-proc measure_startup {positional options} {
+# Final amplitude over the last whole cycles and the 90% time of the envelope,
+# shared by the startup and growth figures.
+proc startup_analysis {positional options command} {
     if {[llength $positional] != 1} {
-        usage_fail "startup takes one FILE"
+        usage_fail "$command takes one FILE"
     }
     set enable [dict get $options -enable]
     if {$enable eq ""} {
-        usage_fail "startup needs -enable T"
+        usage_fail "$command needs -enable T"
     }
     set record [read_record [lindex $positional 0]]
     set path   [dict get $record path]
@@ -660,9 +675,94 @@ proc measure_startup {positional options} {
         fail "$path: envelope of $what cannot be timed to 90% after enable"
     }
 
+    dict create path $path what $what times $times diff $diff low $low high $high \
+        enable $enable final $final t90 $t90 period [expr {1.0 / [cycle_frequency $last_cycles]}]
+}
+
+proc measure_startup {positional options} {
+    set analysis [startup_analysis $positional $options startup]
     dict create \
-        t90_ns      [expr {($t90 - $enable) * 1e9}] \
-        amp_diff_v  $final
+        t90_ns      [expr {([dict get $analysis t90] - [dict get $analysis enable]) * 1e9}] \
+        amp_diff_v  [dict get $analysis final]
+}
+
+# The crossings of the startup envelope miss the small early cycles, which
+# lie inside the hysteresis. Here the envelope is half the peak-to-peak in
+# windows of one final period each, the period taken from the last whole
+# cycles, so it follows the growth from the noise floor.
+proc period_envelope {times values low high period} {
+    set points {}
+    set index $low
+    set window_start [lindex $times $low]
+    while {$window_start + $period <= [lindex $times $high]} {
+        set window_end [expr {$window_start + $period}]
+        set highest -Inf
+        set lowest Inf
+        while {$index <= $high && [lindex $times $index] <= $window_end} {
+            set value [lindex $values $index]
+            set highest [expr {max($highest, $value)}]
+            set lowest  [expr {min($lowest, $value)}]
+            incr index
+        }
+        if {$highest > $lowest} {
+            lappend points [expr {$window_start + $period / 2.0}] [expr {($highest - $lowest) / 2.0}]
+        }
+        set window_start $window_end
+    }
+    return $points
+}
+
+# Growth time constant from a least-squares fit of the envelope's logarithm
+# between 1% and 20% of the final amplitude after enable, where the growth
+# is still exponential. The final approach runs from t90 to the last entry
+# into the 2% band about the final amplitude.
+proc measure_growth {positional options} {
+    set analysis [startup_analysis $positional $options growth]
+    dict with analysis {}
+    set points [period_envelope $times $diff $low $high $period]
+
+    lassign $::growth_band band_low band_high
+    set count 0
+    set sum_t 0.0
+    set sum_y 0.0
+    set sum_tt 0.0
+    set sum_ty 0.0
+    foreach {time value} $points {
+        if {$time < $enable || $time > $t90} {
+            continue
+        }
+        if {$value < $band_low * $final || $value > $band_high * $final} {
+            continue
+        }
+        set y [expr {log($value)}]
+        incr count
+        set sum_t  [expr {$sum_t + $time}]
+        set sum_y  [expr {$sum_y + $y}]
+        set sum_tt [expr {$sum_tt + $time * $time}]
+        set sum_ty [expr {$sum_ty + $time * $y}]
+    }
+    if {$count < $::least_growth_points} {
+        fail "$path: growth of $what cannot be timed, $count envelope points between\
+              [expr {100 * $band_low}]% and [expr {100 * $band_high}]% of the final\
+              amplitude after enable, at least $::least_growth_points needed"
+    }
+    set denominator [expr {$count * $sum_tt - $sum_t * $sum_t}]
+    set slope [expr {$denominator > 0 ? ($count * $sum_ty - $sum_t * $sum_y) / $denominator : 0.0}]
+    if {$slope <= 0} {
+        fail "$path: envelope of $what does not grow between\
+              [expr {100 * $band_low}]% and [expr {100 * $band_high}]% of its final amplitude"
+    }
+
+    set settled $t90
+    foreach {time value} $points {
+        if {$time > $t90 && abs($value - $final) > $::settle_tolerance * $final} {
+            set settled [expr {$time + $period / 2.0}]
+        }
+    }
+
+    dict create \
+        growth_tau_ns  [expr {1e9 / $slope}] \
+        approach_ns    [expr {($settled - $t90) * 1e9}]
 }
 
 # ------------------------------------------------------------------------------
@@ -697,6 +797,127 @@ proc measure_pushing {positional options} {
         set worst [expr {max($worst, $slope)}]
     }
     dict set figures mhz_per_v $worst
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Conduction angle of the pair
+# ------------------------------------------------------------------------------
+
+# Time within [start, end] during which values lie above level, with each
+# crossing interpolated between samples.
+proc time_above {times values level start end} {
+    set total 0.0
+    set count [llength $times]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set t0 [lindex $times $i]
+        set t1 [lindex $times $i+1]
+        if {$t1 <= $start || $t0 >= $end || $t1 == $t0} {
+            continue
+        }
+        set v0 [interpolate $times $values $i [expr {max($t0, $start)}]]
+        set v1 [interpolate $times $values $i [expr {min($t1, $end)}]]
+        set t0 [expr {max($t0, $start)}]
+        set t1 [expr {min($t1, $end)}]
+        if {$v0 > $level && $v1 > $level} {
+            set total [expr {$total + $t1 - $t0}]
+        } elseif {$v0 > $level || $v1 > $level} {
+            set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            if {$v0 > $level} {
+                set total [expr {$total + $crossing - $t0}]
+            } else {
+                set total [expr {$total + $t1 - $crossing}]
+            }
+        }
+    }
+    return $total
+}
+
+# DC and fundamental of values over [start, end], which spans whole cycles
+# at frequency, by the trapezoidal rule on the uneven steps.
+proc harmonics {times values start end frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set sum0 0.0
+    set sum_cos 0.0
+    set sum_sin 0.0
+    set count [llength $times]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set t0 [lindex $times $i]
+        set t1 [lindex $times $i+1]
+        if {$t1 <= $start || $t0 >= $end || $t1 == $t0} {
+            continue
+        }
+        set a [expr {max($t0, $start)}]
+        set b [expr {min($t1, $end)}]
+        set va [interpolate $times $values $i $a]
+        set vb [interpolate $times $values $i $b]
+        set h [expr {$b - $a}]
+        set sum0    [expr {$sum0 + $h * ($va + $vb) / 2.0}]
+        set sum_cos [expr {$sum_cos + $h * ($va * cos($omega * $a) + $vb * cos($omega * $b)) / 2.0}]
+        set sum_sin [expr {$sum_sin + $h * ($va * sin($omega * $a) + $vb * sin($omega * $b)) / 2.0}]
+    }
+    set span [expr {$end - $start}]
+    list [expr {$sum0 / $span}] [expr {2.0 * hypot($sum_cos, $sum_sin) / $span}]
+}
+
+# Each column is the channel current of one pair device, positive while it
+# conducts. Cycles come from the rising crossings of their difference
+# through zero, which happen once a cycle whatever the pulse shape. The
+# angle is the share of each whole cycle in which a device's current lies
+# above 1% (5%) of its own peak, and the worst device is the one that
+# conducts longest (lowest I1/I0).
+proc measure_conduction {positional options} {
+    if {[llength $positional] != 1} {
+        usage_fail "conduction takes one FILE"
+    }
+    set record [read_record [lindex $positional 0]]
+    set path   [dict get $record path]
+    set times  [lindex [dict get $record data] 0]
+    set name_a [dict get $options -a]
+    set name_b [dict get $options -b]
+    set current_a [column $record $name_a]
+    set current_b [column $record $name_b]
+    lassign [window $record [dict get $options -from] [dict get $options -to]] low high
+    swing_check $current_a $low $high $name_a $path
+    swing_check $current_b $low $high $name_b $path
+
+    set difference [lmap a $current_a b $current_b {expr {$a - $b}}]
+    set what "$name_a-$name_b"
+    swing_check $difference $low $high $what $path
+    set cycles [whole_cycles $times $difference $low $high 0.0 \
+        [dict get $options -cycles] $::least_cycles $what $path]
+    set start [lindex $cycles 0 0]
+    set end   [lindex $cycles end 0]
+    set frequency [cycle_frequency $cycles]
+    set first [expr {[lindex $cycles 0 1] + 1}]
+    set last  [lindex $cycles end 1]
+
+    set figures [dict create]
+    foreach device {a b} values [list $current_a $current_b] name [list $name_a $name_b] {
+        set highest [lindex [peak $times $values $first $last 1] 1]
+        set lowest  [lindex [peak $times $values $first $last -1] 1]
+        if {$highest <= 0 || $highest < -$lowest} {
+            fail "$path: $name does not conduct positive current, give the channel current\
+                  with its conducting sign"
+        }
+        foreach level $::conduction_levels label {1pct 5pct} {
+            set above [time_above $times $values [expr {$level * $highest}] $start $end]
+            dict set figures ${device}_angle_${label}_deg [expr {360.0 * $above / ($end - $start)}]
+        }
+        lassign [harmonics $times $values $start $end $frequency] dc fundamental
+        if {$dc <= 0} {
+            fail "$path: $name has no positive mean over whole cycles"
+        }
+        dict set figures ${device}_i1_i0  [expr {$fundamental / $dc}]
+        dict set figures ${device}_peak_ma [expr {1e3 * $highest}]
+        dict set figures ${device}_dc_ma   [expr {1e3 * $dc}]
+    }
+
+    set worst [expr {[dict get $figures a_i1_i0] <= [dict get $figures b_i1_i0] ? "a" : "b"}]
+    foreach figure {angle_1pct_deg angle_5pct_deg} {
+        dict set figures $figure [expr {max([dict get $figures a_$figure], [dict get $figures b_$figure])}]
+    }
+    dict set figures i1_i0 [dict get $figures ${worst}_i1_i0]
     return $figures
 }
 
