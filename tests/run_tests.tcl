@@ -557,6 +557,22 @@ expect_failure growth_flat [list growth $flat -enable 1n] flat
 expect_failure growth_unsettled [list growth $unsettled -enable 2n] settled
 expect_failure growth_no_enable [list growth $growth] "-enable"
 
+# a restart: an earlier burst before the window is left out
+set restart_rows {}
+foreach row [tone_rows 4e-9 $f_tank 0.5 0.5] {
+    lappend restart_rows $row
+}
+foreach row [growth_rows 40e-9 $enable $growth_tau 0.5 1e-4] {
+    lassign $row time p n
+    lappend restart_rows [list [expr {$time + 4e-9 + $step}] $p $n]
+}
+set restart [write_record growth_restart.txt {time v(outp) v(outn)} $restart_rows]
+expect_figures startup_restart [list startup $restart -enable 6n -from 4.1n] [list \
+    [list t90_ns  $growth_t90  5e-3]]
+expect_figures growth_restart [list growth $restart -enable 6n -from 4.1n] [list \
+    [list growth_tau_ns  2.0  1.5e-2]]
+expect_failure startup_restart_whole [list startup $restart -enable 6n] "before enable"
+
 # ------------------------------------------------------------------------------
 # Conduction angle
 # ------------------------------------------------------------------------------

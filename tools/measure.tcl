@@ -8,8 +8,8 @@ package require Tcl 8.6
 set usage {usage:
   tclsh tools/measure.tcl tone    FILE ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl divide  FILE ?-p outp? ?-n outn? ?-div div8? ?-level V? ?-from T? ?-to T? ?-periods 20? ?-as PAIRS?
-  tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-to T? ?-cycles 20? ?-as PAIRS?
-  tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl conduction FILE ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
 
@@ -22,9 +22,9 @@ set commands {
              figures {freq_ghz amp_p_v amp_n_v amp_diff_v imbalance_pct vmax_p_v vmax_n_v}}
     divide  {options {-p -n -div -level -from -to -periods -as}
              figures {f_tank_ghz f_div_ghz div_ratio}}
-    startup {options {-p -n -enable -to -cycles -as}
+    startup {options {-p -n -enable -from -to -cycles -as}
              figures {t90_ns amp_diff_v}}
-    growth  {options {-p -n -enable -to -cycles -as}
+    growth  {options {-p -n -enable -from -to -cycles -as}
              figures {growth_tau_ns approach_ns}}
     pushing {options {-p -n -from -to -cycles -as}
              figures {mhz_per_v}}
@@ -618,7 +618,7 @@ proc startup_analysis {positional options command} {
     set times  [lindex [dict get $record data] 0]
     set diff   [difference $record $options]
     set what   [differential_name $options]
-    lassign [window $record {} [dict get $options -to]] low high
+    lassign [window $record [dict get $options -from] [dict get $options -to]] low high
     set start [lindex $times $low]
     set end   [lindex $times $high]
 

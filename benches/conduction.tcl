@@ -1,0 +1,266 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------------
+# conduction.tcl   conduction angle of the pair on any netlist
+# ------------------------------------------------------------------------------
+# The pair's device names differ between the schematic and the extracted
+# core, so the devices are found by their nets: every sg13_lv_nmos whose
+# drain is a tank node, whose source is ground and whose gate is not. Their
+# channel currents (the PSP instance's ids, not the drain terminal current,
+# which carries the capacitive current) are summed a side and handed to
+# tools/measure.tcl conduction.
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "conduction.tcl: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this as a signoff command bench"
+    }
+}
+set header  $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set folder  $env(SIGNOFF_DIR)
+set harness [file join $root benches harness.sp]
+
+# run point, as in the function bench
+set parameters {code=0 vtune_v=1.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m}
+set stop       14n
+set from       6n
+set cycles     16
+
+# ------------------------------------------------------------------------------
+# SPICE reading
+# ------------------------------------------------------------------------------
+
+# Logical lines, lower case, with comments and continuations folded.
+proc spice_lines {path} {
+    if {[catch {open $path r} channel]} {
+        fail "$path cannot be read ($channel)"
+    }
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [string tolower [string trim [regsub {[;$].*$} $line ""]]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Subcircuits as name -> {ports {...} instances {{name nodes model} ...}}.
+# Only X instances matter here: the pair devices are kit subcircuits.
+proc read_subcircuits {path} {
+    set subcircuits {}
+    set current {}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set current [lindex $words 1]
+                set ports [lmap word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0} continue
+                    set word
+                }]
+                dict set subcircuits $current [dict create ports $ports instances {}]
+            }
+            .ends {
+                set current {}
+            }
+            x* {
+                if {$current eq ""} continue
+                set nodes [lmap word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} break
+                    set word
+                }]
+                set model [lindex $nodes end]
+                set nodes [lrange $nodes 0 end-1]
+                dict with subcircuits $current {
+                    lappend instances [list [lindex $words 0] $nodes $model]
+                }
+            }
+        }
+    }
+    return $subcircuits
+}
+
+# ------------------------------------------------------------------------------
+# Deck body: the harness with its block includes resolved
+# ------------------------------------------------------------------------------
+
+# The configuration's netlist carries the listed cells (extracted where a
+# layout exists). A harness include is kept only for subcircuits that the
+# netlist lacks, as signoff does for a plain deck.
+set known [read_subcircuits $netlist]
+set body {}
+set harness_folder [file dirname $harness]
+if {[catch {open $harness r} channel]} {
+    fail "$harness cannot be read ($channel)"
+}
+set harness_text [read $channel]
+close $channel
+foreach line [split $harness_text "\n"] {
+    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
+        set path [file normalize [file join $harness_folder $included]]
+        set defined [read_subcircuits $path]
+        set missing [lmap name [dict keys $defined] {
+            if {[dict exists $known $name]} continue
+            set name
+        }]
+        if {[llength $missing] == 0} {
+            continue
+        }
+        if {[llength $missing] != [dict size $defined]} {
+            fail "$path defines [dict keys $defined], of which the netlist already has some"
+        }
+        set known [dict merge $known $defined]
+        lappend body ".include $path"
+    } else {
+        lappend body $line
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Pair devices by their nets
+# ------------------------------------------------------------------------------
+
+set top {}
+foreach line [spice_lines $harness] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words end] eq "vco_macro"} {
+        set top [list [lindex $words 0] [lrange $words 1 end-1]]
+    }
+}
+if {$top eq ""} {
+    fail "$harness has no vco_macro instance"
+}
+
+# Walks the hierarchy below an instance, mapping each subcircuit's nets to
+# global names, and collects the kit nMOS devices as {path drain gate source}.
+proc collect {subcircuits model path nodes} {
+    set devices {}
+    set ports [dict get $subcircuits $model ports]
+    if {[llength $ports] != [llength $nodes]} {
+        fail "$path: $model has [llength $ports] ports, the instance gives [llength $nodes]"
+    }
+    set map [dict create 0 0 gnd 0]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    foreach instance [dict get $subcircuits $model instances] {
+        lassign $instance name local child
+        set global [lmap net $local {
+            if {[dict exists $map $net]} {dict get $map $net} else {string cat $path . $net}
+        }]
+        if {$child eq "sg13_lv_nmos"} {
+            lassign $global drain gate source
+            lappend devices [list $path.$name $drain $gate $source]
+        } elseif {[dict exists $subcircuits $child]} {
+            lappend devices {*}[collect $subcircuits $child $path.$name $global]
+        }
+    }
+    return $devices
+}
+
+lassign $top instance nodes
+set devices [collect $known vco_macro $instance $nodes]
+set macro_ports [dict get $known vco_macro ports]
+set ground [lindex $nodes [lsearch -exact $macro_ports vss]]
+
+# The tank nodes are the inductor's two ends in the macro.
+set tank {}
+foreach entry [dict get $known vco_macro instances] {
+    lassign $entry name local child
+    if {$child eq "vco_inductor"} {
+        set tank [list $instance.[lindex $local 0] $instance.[lindex $local 1]]
+    }
+}
+if {[llength $tank] != 2} {
+    fail "vco_macro has no vco_inductor instance to name the tank nodes"
+}
+
+set sides {}
+foreach node $tank {
+    set found {}
+    foreach device $devices {
+        lassign $device path drain gate source
+        if {$drain eq $node && $source eq $ground && $gate ne $ground} {
+            lappend found $path
+        }
+    }
+    if {[llength $found] == 0} {
+        fail "no sg13_lv_nmos has its drain on $node and its source on ground"
+    }
+    lappend sides $found
+}
+lassign $sides side_a side_b
+if {[llength $side_a] != [llength $side_b]} {
+    fail "the pair is lopsided: [llength $side_a] devices on [lindex $tank 0],\
+          [llength $side_b] on [lindex $tank 1]"
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+proc current_sum {paths} {
+    join [lmap path $paths {string cat @n. $path .nsg13_lv_nmos\[ids\]}] " + "
+}
+
+set deck [file join $folder conduction.sp]
+set channel [open $deck w]
+puts $channel "vco_macro conduction bench"
+puts $channel ".include $header"
+puts $channel ".include $netlist"
+puts $channel ".param $parameters"
+puts $channel [join $body "\n"]
+foreach path [concat $side_a $side_b] {
+    puts $channel ".save @n.$path.nsg13_lv_nmos\[ids\]"
+}
+puts $channel ".tran 3p $stop 0 3p"
+puts $channel ".control"
+puts $channel "set num_threads=1"
+puts $channel "run"
+puts $channel "let i1 = [current_sum $side_a]"
+puts $channel "let i2 = [current_sum $side_b]"
+puts $channel "set wr_singlescale"
+puts $channel "set wr_vecnames"
+puts $channel "wrdata conduction.dat i1 i2"
+puts $channel ".endc"
+puts $channel ".end"
+close $channel
+
+# ------------------------------------------------------------------------------
+# Run and measure
+# ------------------------------------------------------------------------------
+
+cd $folder
+file delete -force conduction.dat
+if {[catch {exec ngspice -b $deck >& conduction.log} message]} {
+    fail "ngspice failed ($message), see [file join $folder conduction.log]"
+}
+set channel [open conduction.log r]
+set log [read $channel]
+close $channel
+if {[regexp -nocase -line {^.*(error|no such vector|not found).*$} $log line]} {
+    fail "ngspice reported: [string trim $line]"
+}
+
+puts "devices_per_side = [llength $side_a]"
+if {[catch {exec [info nameofexecutable] [file join $root tools measure.tcl] conduction \
+        conduction.dat -from $from -cycles $cycles 2>@ stderr} figures]} {
+    fail "measure.tcl conduction failed"
+}
+puts $figures

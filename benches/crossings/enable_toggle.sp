@@ -1,0 +1,31 @@
+vco_macro enable toggle bench
+* ------------------------------------------------------------------------------
+* enable_toggle.sp   EN low and high again while oscillating, code 0
+* ------------------------------------------------------------------------------
+* A second driver of 10 ohm overrides the harness's 1 kohm EN driver, so EN
+* falls at 8 ns and rises again at 14 ns. The restart is timed from the
+* second edge.
+
+.param code=0 vtune_v=1.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
+
+.include ../harness.sp
+
+vtoggle en_toggle 0  pwl(0 {vsup_v} 8n {vsup_v} 8.1n 0 14n 0 14.1n {vsup_v})
+rtoggle en_toggle en 10
+
+.save v(xdut.outp) v(xdut.outn) v(div8)
+
+.tran 3p 40n 0 3p
+
+.control
+set num_threads=1
+run
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let div8 = v(div8)
+set wr_singlescale
+set wr_vecnames
+wrdata toggle.dat outp outn div8
+.endc
+
+.end
