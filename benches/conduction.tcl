@@ -7,7 +7,7 @@
 # drain is a tank node, whose source is ground and whose gate is not. Their
 # channel currents (the PSP instance's ids, not the drain terminal current,
 # which carries the capacitive current) are summed a side and handed to
-# tools/measure.tcl conduction.
+# tools/measure.tcl conduction with the drains, which give the cycles.
 
 package require Tcl 8.6
 
@@ -226,6 +226,7 @@ puts $channel ".include $header"
 puts $channel ".include $netlist"
 puts $channel ".param $parameters"
 puts $channel [join $body "\n"]
+puts $channel ".save v([lindex $tank 0]) v([lindex $tank 1])"
 foreach path [concat $side_a $side_b] {
     puts $channel ".save @n.$path.nsg13_lv_nmos\[ids\]"
 }
@@ -233,11 +234,13 @@ puts $channel ".tran 3p $stop 0 3p"
 puts $channel ".control"
 puts $channel "set num_threads=1"
 puts $channel "run"
+puts $channel "let outp = v([lindex $tank 0])"
+puts $channel "let outn = v([lindex $tank 1])"
 puts $channel "let i1 = [current_sum $side_a]"
 puts $channel "let i2 = [current_sum $side_b]"
 puts $channel "set wr_singlescale"
 puts $channel "set wr_vecnames"
-puts $channel "wrdata conduction.dat i1 i2"
+puts $channel "wrdata conduction.dat outp outn i1 i2"
 puts $channel ".endc"
 puts $channel ".end"
 close $channel

@@ -593,11 +593,14 @@ proc pulse_current {phase angle shape peak} {
     expr {$peak * (cos($wrapped) - cos($half)) / (1.0 - cos($half))}
 }
 
-proc conduction_rows {cycles angle_a shape_a angle_b shape_b} {
+# Drains about vcm in step with the pulses: device a conducts while outn
+# peaks. A dent takes a zero gap of dent degrees out of the middle of each
+# pulse, as the drain's fall into deep triode does.
+proc conduction_rows {cycles angle_a shape_a angle_b shape_b {dent 0.0}} {
     set stop [expr {$cycles / $::f_tank}]
     set times [time_grid $stop]
     for {set k 0} {$k <= $cycles} {incr k} {
-        foreach angle [list $angle_a $angle_b] centre {0.0 0.5} {
+        foreach angle [list $angle_a $angle_b $dent $dent] centre {0.0 0.5 0.0 0.5} {
             foreach side {-1 1} {
                 set edge [expr {($k + $centre + $side * $angle / 720.0) / $::f_tank}]
                 if {$edge > 0.1e-12 && $edge < $stop - 0.1e-12} {
@@ -609,9 +612,13 @@ proc conduction_rows {cycles angle_a shape_a angle_b shape_b} {
     set rows {}
     foreach time [lsort -real -unique $times] {
         set phase [expr {2.0 * $::pi * $::f_tank * $time}]
-        lappend rows [list $time \
-            [pulse_current $phase $angle_a $shape_a 4e-3] \
-            [pulse_current [expr {$phase - $::pi}] $angle_b $shape_b 4e-3]]
+        set a [pulse_current $phase $angle_a $shape_a 4e-3]
+        set b [pulse_current [expr {$phase - $::pi}] $angle_b $shape_b 4e-3]
+        if {$dent > 0} {
+            if {[pulse_current $phase $dent flat 1.0] > 0} {set a 0.0}
+            if {[pulse_current [expr {$phase - $::pi}] $dent flat 1.0] > 0} {set b 0.0}
+        }
+        lappend rows [list $time [expr {$::vcm - 0.5 * cos($phase)}] [expr {$::vcm + 0.5 * cos($phase)}] $a $b]
     }
     return $rows
 }
@@ -621,13 +628,18 @@ proc cosine_angle {angle fraction} {
     set c [expr {cos($angle / 360.0 * $::pi)}]
     expr {2.0 * acos($c + $fraction * (1.0 - $c)) * 180.0 / $::pi}
 }
-proc cosine_ratio {angle} {
+proc cosine_ratio {angle {dent 0.0}} {
     set theta [expr {$angle / 360.0 * $::pi}]
-    expr {($theta - sin($theta) * cos($theta)) / (sin($theta) - $theta * cos($theta))}
+    set delta [expr {$dent / 360.0 * $::pi}]
+    set c [expr {cos($theta)}]
+    set mean [expr {sin($theta) - sin($delta) - $c * ($theta - $delta)}]
+    set first [expr {($theta - $delta) / 2.0 + (sin(2.0 * $theta) - sin(2.0 * $delta)) / 4.0
+                     - $c * (sin($theta) - sin($delta))}]
+    expr {2.0 * $first / $mean}
 }
 
 set step 2e-12
-set cosine [write_record conduction_cosine.txt {time i1 i2} \
+set cosine [write_record conduction_cosine.txt {time v(outp) v(outn) i1 i2} \
     [conduction_rows 12 150 cosine 150 cosine]]
 expect_figures conduction_cosine_150 [list conduction $cosine -cycles 10] [list \
     [list angle_1pct_deg  [cosine_angle 150 0.01]  5e-3] \
@@ -635,7 +647,7 @@ expect_figures conduction_cosine_150 [list conduction $cosine -cycles 10] [list 
     [list i1_i0           1.689                    2e-3] \
     [list a_peak_ma       4.0                      2e-3]]
 
-set flat_pulse [write_record conduction_flat.txt {time i1 i2} \
+set flat_pulse [write_record conduction_flat.txt {time v(outp) v(outn) i1 i2} \
     [conduction_rows 12 150 flat 150 flat]]
 expect_figures conduction_flat_150 [list conduction $flat_pulse -cycles 10] [list \
     [list angle_1pct_deg  150.0  5e-3] \
@@ -644,7 +656,7 @@ expect_figures conduction_flat_150 [list conduction $flat_pulse -cycles 10] [lis
     [list a_dc_ma         [expr {4.0 * 150.0 / 360.0}]  2e-3]]
 
 # a wider pulse on either device, and the worst one picked
-set wider_a [write_record conduction_wider_a.txt {time i1 i2} \
+set wider_a [write_record conduction_wider_a.txt {time v(outp) v(outn) i1 i2} \
     [conduction_rows 12 200 cosine 150 cosine]]
 expect_figures conduction_wider_first [list conduction $wider_a -cycles 10] [list \
     [list angle_1pct_deg    [cosine_angle 200 0.01]  5e-3] \
@@ -652,7 +664,7 @@ expect_figures conduction_wider_first [list conduction $wider_a -cycles 10] [lis
     [list b_angle_1pct_deg  [cosine_angle 150 0.01]  5e-3] \
     [list i1_i0             [cosine_ratio 200]       2e-3] \
     [list b_i1_i0           1.689                    2e-3]]
-set wider_b [write_record conduction_wider_b.txt {time i_m1 i_m2} \
+set wider_b [write_record conduction_wider_b.txt {time v(outp) v(outn) i_m1 i_m2} \
     [conduction_rows 12 150 cosine 200 cosine]]
 expect_figures conduction_wider_second [list conduction $wider_b -a i_m1 -b i_m2 -cycles 10] [list \
     [list angle_1pct_deg    [cosine_angle 200 0.01]  5e-3] \
@@ -660,6 +672,14 @@ expect_figures conduction_wider_second [list conduction $wider_b -a i_m1 -b i_m2
     [list b_angle_1pct_deg  [cosine_angle 200 0.01]  5e-3] \
     [list i1_i0             [cosine_ratio 200]       2e-3] \
     [list a_i1_i0           1.689                    2e-3]]
+
+# A triode dent splits each pulse in two, and the cycles still come from
+# the drains.
+set dented [write_record conduction_dent.txt {time v(outp) v(outn) i1 i2} \
+    [conduction_rows 12 240 cosine 240 cosine 30]]
+expect_figures conduction_dent [list conduction $dented -cycles 10] [list \
+    [list angle_1pct_deg  [expr {[cosine_angle 240 0.01] - 30.0}]  5e-3] \
+    [list i1_i0           [cosine_ratio 240 30]                    2e-3]]
 set step 10e-12
 
 # broken records
@@ -671,20 +691,21 @@ expect_failure conduction_truncated [list conduction $cosine_cut -cycles 10] tru
 set cosine_short [copy_text conduction_short.txt "[join [lrange $cosine_lines 0 600] \n]\n"]
 expect_failure conduction_too_few_cycles [list conduction $cosine_short -cycles 10] truncated
 expect_failure conduction_missing_column [list conduction $cosine -b i3] "no column"
+expect_failure conduction_missing_drain [list conduction $cosine -p lo_p] "no column"
 
 set negative_rows {}
 foreach row [conduction_rows 12 150 cosine 150 cosine] {
-    lassign $row time a b
-    lappend negative_rows [list $time [expr {-$a}] $b]
+    lassign $row time p n a b
+    lappend negative_rows [list $time $p $n [expr {-$a}] $b]
 }
-set negative [write_record conduction_negative.txt {time i1 i2} $negative_rows]
+set negative [write_record conduction_negative.txt {time v(outp) v(outn) i1 i2} $negative_rows]
 expect_failure conduction_negative [list conduction $negative -cycles 10] "conducting sign"
 
 set off_rows {}
 foreach row [conduction_rows 12 150 cosine 150 cosine] {
-    lappend off_rows [lreplace $row 2 2 0.0]
+    lappend off_rows [lreplace $row 4 4 0.0]
 }
-set off [write_record conduction_one_off.txt {time i1 i2} $off_rows]
+set off [write_record conduction_one_off.txt {time v(outp) v(outn) i1 i2} $off_rows]
 expect_failure conduction_one_device_off [list conduction $off -cycles 10] flat
 
 # ------------------------------------------------------------------------------

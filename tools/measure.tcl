@@ -11,7 +11,7 @@ set usage {usage:
   tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
-  tclsh tools/measure.tcl conduction FILE ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
+  tclsh tools/measure.tcl conduction FILE ?-p outp? ?-n outn? ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
 
 # ------------------------------------------------------------------------------
 # Subcommand table
@@ -28,7 +28,7 @@ set commands {
              figures {growth_tau_ns approach_ns}}
     pushing {options {-p -n -from -to -cycles -as}
              figures {mhz_per_v}}
-    conduction {options {-a -b -from -to -cycles -as}
+    conduction {options {-p -n -a -b -from -to -cycles -as}
              figures {angle_1pct_deg angle_5pct_deg i1_i0 a_angle_1pct_deg b_angle_1pct_deg
                       a_angle_5pct_deg b_angle_5pct_deg a_i1_i0 b_i1_i0 a_peak_ma b_peak_ma
                       a_dc_ma b_dc_ma}}
@@ -860,10 +860,10 @@ proc harmonics {times values start end frequency} {
     list [expr {$sum0 / $span}] [expr {2.0 * hypot($sum_cos, $sum_sin) / $span}]
 }
 
-# Each column is the channel current of one pair device, positive while it
-# conducts. Cycles come from the rising crossings of their difference
-# through zero, which happen once a cycle whatever the pulse shape. The
-# angle is the share of each whole cycle in which a device's current lies
+# Each current column is the channel current of one pair device, positive
+# while it conducts. Cycles come from the drains' difference, because a
+# current pulse with a triode dent falls to nothing in its middle and can
+# cross any level of its own twice a cycle. The angle is the share of each whole cycle in which a device's current lies
 # above 1% (5%) of its own peak, and the worst device is the one that
 # conducts longest (lowest I1/I0).
 proc measure_conduction {positional options} {
@@ -881,10 +881,10 @@ proc measure_conduction {positional options} {
     swing_check $current_a $low $high $name_a $path
     swing_check $current_b $low $high $name_b $path
 
-    set difference [lmap a $current_a b $current_b {expr {$a - $b}}]
-    set what "$name_a-$name_b"
-    swing_check $difference $low $high $what $path
-    set cycles [whole_cycles $times $difference $low $high 0.0 \
+    set drains [difference $record $options]
+    set what   [differential_name $options]
+    swing_check $drains $low $high $what $path
+    set cycles [whole_cycles $times $drains $low $high 0.0 \
         [dict get $options -cycles] $::least_cycles $what $path]
     set start [lindex $cycles 0 0]
     set end   [lindex $cycles end 0]

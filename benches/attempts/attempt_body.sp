@@ -14,6 +14,7 @@
 .include ../../ip/vco_inductor.sp
 .include ../../ip/vco_buffer.sp
 .include ../../ip/tspc_div2.sp
+.include ../../ip/tspc_div2_fast.sp
 .include ../../ip/vco_div8.sp
 
 .param code    = {vdd < 1.1 ? 15 : (vdd < 1.25 ? 8 : 0)}

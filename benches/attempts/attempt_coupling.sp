@@ -3,7 +3,7 @@ attempt coupling: coupling ratio 0.875, lower tap
 * attempt_coupling.sp   class-C attempt, coupling ratio 0.875, lower tap
 * ------------------------------------------------------------------------------
 
-.param ks=1.25 kc=0.70
+.param ks=1.4 kc=0.85
 
 .subckt attempt_pair outp outn vc1 vc2 vss
 xm1a  outp  gp  vss  vss  sg13_lv_nmos  w=11u l=0.13u ng=4  ; first cut's pair, coupling cap about seven times the gate capacitance

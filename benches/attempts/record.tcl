@@ -25,7 +25,7 @@ puts "   :header-rows: 1"
 puts ""
 puts "   * - Attempt"
 puts "     - Case"
-foreach column {"t90 (ns)" "Amplitude (V)" "1% angle (deg)" "5% angle (deg)" "I1/I0" "Peak VDS (V)" "Peak VGD (V)"} {
+foreach column {"t90 (ns)" "Amplitude (V)" "1% angle (deg)" "5% angle (deg)" "I1/I0" "Peak VDS (V)" "Peak VGD (V)" "Result"} {
     puts "     - $column"
 }
 foreach {attempt title} $attempts {
@@ -48,6 +48,7 @@ foreach {attempt title} $attempts {
                         dict set figures $key $value
                     } else {
                         set problem [string trim $body]
+                        break
                     }
                 }
             } else {
@@ -60,11 +61,15 @@ foreach {attempt title} $attempts {
             if {[dict exists $figures $column]} {
                 puts "     - [format %.4g [dict get $figures $column]]"
             } else {
-                puts "     - failed"
+                puts "     - not measured"
             }
         }
-        if {$problem ne ""} {
-            puts stderr "$name: $problem"
+        if {$problem eq ""} {
+            puts "     - settled"
+        } elseif {[string match "*has not settled*" $problem]} {
+            puts "     - envelope still moving at 40 ns"
+        } else {
+            puts "     - [regsub {;? see .*$} $problem {}]"
         }
     }
 }
