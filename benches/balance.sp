@@ -1,54 +1,104 @@
 vco_macro balance bench
 * ------------------------------------------------------------------------------
-* balance.sp   VC trim search and drain imbalance, code 8, VTUNE 0.6 V
+* balance.sp   VC trim and drain imbalance, code 8, VTUNE 0.6 V
 * ------------------------------------------------------------------------------
-* Three runs of a binary search on the trim pins, as a tester would trim the
-* part. A higher trim code raises VC1 and lowers VC2, which strengthens M1 and
-* shrinks the swing on its drain (outp). The last run's record is the figure.
+* The trim is set as a tester would set it, in two runs at most. The first runs
+* at the neutral code 4. Its signed imbalance over the corner's slope gives the
+* code, which runs second only where it differs from 4. A higher trim code
+* raises VC1 and lowers VC2, which strengthens M1 and shrinks the swing on its
+* drain (outp), so the code rises when outp swings more. balance.dat always
+* holds the run of the picked code.
 
 .param code=8 vtune_v=0.6 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
 
 .include harness.sp
 
-.save v(xdut.outp) v(xdut.outn)
+.save v(xdut.outp) v(xdut.outn) v(temp_node) v(vsup_src)
 
-.tran 3p 16n 0 3p
+.tran 3p 8n 0 3p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let step = 2
-let trim_code = 4
 
-* search, three runs
-let run_count = 0
-while run_count < 3
-  run
-  meas tran peak_p max v(xdut.outp) from=6n
-  meas tran mean_p avg v(xdut.outp) from=6n
-  meas tran peak_n max v(xdut.outn) from=6n
-  meas tran mean_n avg v(xdut.outn) from=6n
-  let swing_p = peak_p - mean_p
-  let swing_n = peak_n - mean_n
-  echo "trim code $&trim_code: swing p $&swing_p n $&swing_n"
-  let run_count = run_count + 1
-  if run_count < 3
-    if swing_p > swing_n
-      let trim_code = trim_code + step
-    else
-      let trim_code = trim_code - step
-    end
-    let step = 1
-    alterparam trim = $&trim_code
-    reset
+* ------------------------------------------------------------------------------
+* Imbalance slope of each corner
+* ------------------------------------------------------------------------------
+* Fall of the signed imbalance per trim code, in percentage points, from
+* codes 0 and 7 at each corner (8 mV step). The corner is told from the
+* temperature and supply of the run.
+
+let slope_tt      = 0.221
+let slope_ss_hot  = 0.117
+let slope_ss_cold = 0.201
+let slope_ff_cold = 0.304
+
+* ------------------------------------------------------------------------------
+* Neutral code
+* ------------------------------------------------------------------------------
+
+let trim_code = 4
+run
+
+let temp_c = v(temp_node)[0]
+let supply = v(vsup_src)[0]
+let slope = slope_tt
+if temp_c > 75
+  let slope = slope_ss_hot
+end
+if temp_c < -15
+  if supply < 1.2
+    let slope = slope_ss_cold
+  else
+    let slope = slope_ff_cold
   end
 end
 
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
-wrdata balance.dat outp outn
-echo "trim_code = $&trim_code"
+* The window is bounded by rising crossings of the differential voltage, so it
+* holds exactly 12 whole cycles (about 2.2 ns to 7.5 ns at the slowest corner).
+let vdiff = v(xdut.outp) - v(xdut.outn)
+let t_start = -1
+let t_stop = -1
+meas tran t_start when vdiff=0 rise=7 > /dev/null
+meas tran t_stop when vdiff=0 rise=19 > /dev/null
+if t_start > 0 and t_stop > t_start
+  meas tran peak_p max v(xdut.outp) from=$&t_start to=$&t_stop > /dev/null
+  meas tran mean_p avg v(xdut.outp) from=$&t_start to=$&t_stop > /dev/null
+  meas tran peak_n max v(xdut.outn) from=$&t_start to=$&t_stop > /dev/null
+  meas tran mean_n avg v(xdut.outn) from=$&t_start to=$&t_stop > /dev/null
+  let swing_p = peak_p - mean_p
+  let swing_n = peak_n - mean_n
+  let imbalance_code4_pct = 200*(swing_p - swing_n)/(swing_p + swing_n)
+  echo "imbalance_code4_pct = $&imbalance_code4_pct"
+
+  * computed code, rounded and clamped to the trim range
+  let trim_code = 4 + floor(imbalance_code4_pct/slope + 0.5)
+  if trim_code < 0
+    let trim_code = 0
+  end
+  if trim_code > 7
+    let trim_code = 7
+  end
+
+  * The record of the picked code is the one written, so the post script
+  * measures the code that the deck reports.
+  if trim_code = 4
+    let outp = v(xdut.outp)
+    let outn = v(xdut.outn)
+    wrdata balance.dat outp outn
+  else
+    alterparam trim = $&trim_code
+    reset
+    run
+    let outp = v(xdut.outp)
+    let outn = v(xdut.outn)
+    wrdata balance.dat outp outn
+  end
+  echo "trim_code = $&trim_code"
+else
+  echo "error: no 12 whole cycles at trim code 4, no record written"
+end
 .endc
 
 .end

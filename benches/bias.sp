@@ -36,11 +36,11 @@ ren    en_src  en  1k
 
 xdut   iref en t0 t1 t2 vc1 vc2 vvar vdd 0  vco_bias
 
-* pair gate resistor into its gate network
-xrl1   vc1  g1  0  rppd  w=0.5u l=11u b=0
-xcl1   g1   0      cap_cmim  w=15.3u l=15.3u
-xrl2   vc2  g2  0  rppd  w=0.5u l=11u b=0
-xcl2   g2   0      cap_cmim  w=15.3u l=15.3u
+* pair gate resistor into its gate network, Ccc + Cgs about 400 fF
+xrl1   vc1  g1  0  rppd  w=0.5u l=5.5u b=0
+xcl1   g1   0      cap_cmim  w=16.3u l=16.3u
+xrl2   vc2  g2  0  rppd  w=0.5u l=5.5u b=0
+xcl2   g2   0      cap_cmim  w=16.3u l=16.3u
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -57,23 +57,29 @@ op
 let vtap_max_v = v(iref)
 let vvar_v     = v(vvar)
 let vc_nom_v   = (v(vc1) + v(vc2))/2
+let vc_offset_code4_mv = (v(vc1) - v(vc2))*1000
 echo "vtap_max_v = $&vtap_max_v"
 echo "vvar_v = $&vvar_v"
 echo "vc_nom_v = $&vc_nom_v"
+echo "vc_offset_code4_mv = $&vc_offset_code4_mv"
 
-* trim span, codes 0 and 7
+* trim span, codes 0 and 7, as the step of VC1 and of VC2 per code
 alterparam code2 = 0
 reset
 op
 let vc1_low = v(vc1)
+let vc2_high = v(vc2)
 set vc1_low = "$&vc1_low"
+set vc2_high = "$&vc2_high"
 alterparam code0 = 1
 alterparam code1 = 1
 alterparam code2 = 1
 reset
 op
 let trim_step_mv = (v(vc1) - $vc1_low)/7*1000
+let trim_step_vc2_mv = ($vc2_high - v(vc2))/7*1000
 echo "trim_step_mv = $&trim_step_mv"
+echo "trim_step_vc2_mv = $&trim_step_vc2_mv"
 
 * enable edge at code 4, from the operating point with enable low
 alterparam code0 = 0

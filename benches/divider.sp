@@ -5,6 +5,7 @@ vco_div8 testbench
 
 .include ../ip/vco_buffer.sp
 .include ../ip/tspc_div2.sp
+.include ../ip/tspc_div2_fast.sp
 .include ../ip/vco_div8.sp
 
 .param vcm = {vdd - 0.3}

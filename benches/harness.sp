@@ -5,6 +5,11 @@
 * it includes this file.
 
 .include ../ip/vco_core.sp
+.include ../ip/vco_bias.sp
+.include ../ip/vco_inductor.sp
+.include ../ip/vco_buffer.sp
+.include ../ip/tspc_div2.sp
+.include ../ip/tspc_div2_fast.sp
 .include ../ip/vco_div8.sp
 .include ../ip/vco_macro.sp
 

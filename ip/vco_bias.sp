@@ -2,7 +2,7 @@
 * vco_bias.sp   rppd bias string with trimmed and gated VC taps
 * ------------------------------------------------------------------------------
 * Every level comes from IREF through one rppd string standing on a replica
-* diode. IREF must lead EN by 1 us so that the 34 pF of decoupling is charged.
+* diode. IREF must lead EN by 2 us so that the 57 pF of decoupling is charged.
 
 .subckt vco_bias iref en t0 t1 t2 vc1 vc2 vvar vdd vss
 
@@ -11,10 +11,13 @@
 * ------------------------------------------------------------------------------
 
 * head, top (VVAR) at 0.72 V, 0.79 V at ss_cold
-xrh    iref    tap7    vss  rppd  w=2u l=1.85u b=0     ; 240 ohm down to tap 7
+xrh    iref    tap8    vss  rppd  w=2u l=2.6u  b=0     ; 370 ohm down to tap 8
 
 * trim taps, 8 mV apart at 50 uA
-xrt7   tap7    tap6    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
+* The step covers about three times the largest imbalance of the mismatch
+* run at the neutral code, at every corner, within three codes either way.
+xrt8   tap8    tap7    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
+xrt7   tap7    tap6    vss  rppd  w=4u l=2.2u  b=0
 xrt6   tap6    tap5    vss  rppd  w=4u l=2.2u  b=0
 xrt5   tap5    tap4    vss  rppd  w=4u l=2.2u  b=0
 xrt4   tap4    tap3    vss  rppd  w=4u l=2.2u  b=0
@@ -22,13 +25,13 @@ xrt3   tap3    tap2    vss  rppd  w=4u l=2.2u  b=0
 xrt2   tap2    tap1    vss  rppd  w=4u l=2.2u  b=0
 xrt1   tap1    tap0    vss  rppd  w=4u l=2.2u  b=0
 
-* VC level, tap 0 at 0.652 V
+* VC level, centre tap 4 at 0.671 V
 * The string ends in a diode-connected replica of a pair finger, so that VC
 * follows the pair's threshold over process and temperature. A plain rppd
 * string moves VC against the threshold (low at ss, high at ff), which stops
 * the start-up at ss_cold and collapses the tap at ff_cold.
-xrl    tap0    foot    vss  rppd  w=1u l=7.3u  b=0     ; 1.9 kohm, sets VC above the replica
-xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u ng=2   ; 0.54 V at 50 uA, tt
+xrl    tap0    foot    vss  rppd  w=1u l=6.3u  b=0     ; 1.7 kohm, sets VC above the replica
+xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u ng=2   ; 0.55 V at 50 uA, tt
 
 * ------------------------------------------------------------------------------
 * VVAR
@@ -62,10 +65,11 @@ xi4p   enbuf  enb    vdd  vdd  sg13_lv_pmos  w=4u l=0.13u
 * ------------------------------------------------------------------------------
 * Tap selectors
 * ------------------------------------------------------------------------------
-* VC1 takes tap k and VC2 takes tap 7-k for code k. The pMOS wells sit on
+* VC1 takes tap k and VC2 takes tap 8-k for code k, so the two meet at the
+* centre tap at code 4 and a matched pair needs no trim. The pMOS wells sit on
 * VVAR rather than VDD, which lowers their threshold at the mid-rail taps and
 * still keeps every junction reversed. The 1.5 kohm per stage stays small beside
-* the 1.9 kohm and replica under the taps, which set the recovery after enable.
+* the 1.7 kohm and replica under the taps, which set the recovery after enable.
 
 * VC1, bit 0
 xa00n  tap0      t0b   vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; 0.5 um has the lower Vth here
@@ -102,22 +106,22 @@ xa21n  vc1_quad1 t2    vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
 xa21p  vc1_quad1 t2b   vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 
 * VC2, bit 0
-xb00n  tap7      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb00p  tap7      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb01n  tap6      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb01p  tap6      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb02n  tap5      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb02p  tap5      t0    vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb03n  tap4      t0    vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb03p  tap4      t0b   vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb04n  tap3      t0b   vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb04p  tap3      t0    vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb05n  tap2      t0    vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb05p  tap2      t0b   vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb06n  tap1      t0b   vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb06p  tap1      t0    vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb07n  tap0      t0    vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb07p  tap0      t0b   vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb00n  tap8      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb00p  tap8      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb01n  tap7      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb01p  tap7      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb02n  tap6      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb02p  tap6      t0    vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb03n  tap5      t0    vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb03p  tap5      t0b   vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb04n  tap4      t0b   vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb04p  tap4      t0    vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb05n  tap3      t0    vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb05p  tap3      t0b   vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb06n  tap2      t0b   vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb06p  tap2      t0    vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb07n  tap1      t0    vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb07p  tap1      t0b   vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 
 * VC2, bit 1
 xb10n  vc2_pair0 t1b   vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
@@ -140,26 +144,39 @@ xb21p  vc2_quad1 t2b   vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 * ------------------------------------------------------------------------------
 
 * VC1 tap
-xca0   vc1_tap  vss  cap_cmim  w=50u l=50u      ; 3.75 pF each, 40 x the gate network
+xca0   vc1_tap  vss  cap_cmim  w=50u l=50u      ; 3.75 pF each, 22.5 pF keeps the enable droop under 2%
 xca1   vc1_tap  vss  cap_cmim  w=50u l=50u
 xca2   vc1_tap  vss  cap_cmim  w=50u l=50u
 xca3   vc1_tap  vss  cap_cmim  w=50u l=50u
+xca4   vc1_tap  vss  cap_cmim  w=50u l=50u
+xca5   vc1_tap  vss  cap_cmim  w=50u l=50u
 
 * VC2 tap
 xcb0   vc2_tap  vss  cap_cmim  w=50u l=50u
 xcb1   vc2_tap  vss  cap_cmim  w=50u l=50u
 xcb2   vc2_tap  vss  cap_cmim  w=50u l=50u
 xcb3   vc2_tap  vss  cap_cmim  w=50u l=50u
+xcb4   vc2_tap  vss  cap_cmim  w=50u l=50u
+xcb5   vc2_tap  vss  cap_cmim  w=50u l=50u
 
 * VC1 switch and pull-down
 xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; as a selector stage
-xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10  ; discharges the bypass within a few ns
 xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u        ; holds 0 V only
 
 * VC2 switch and pull-down
 xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10
 xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u
+
+* switch bypass
+* The gate resistor feeds tank-frequency current into vc1 and vc2, and the
+* switch alone left tens of mV of ripple there. Each capacitor returns it to
+* its tap. It is placed across the switch rather than to ground: it already
+* holds the tap level while EN is low, so at the enable edge it draws no
+* charge from the tap, and the switch only has to discharge it.
+xcsa   vc1_tap  vc1  cap_cmim  w=51.6u l=51.6u   ; 4.0 pF, ripple of a few mV at ss_hot
+xcsb   vc2_tap  vc2  cap_cmim  w=51.6u l=51.6u
 
 * wiring estimate, removed once drawn
 xwa    vc1_tap  vss  cparasitic  c=20f

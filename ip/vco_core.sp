@@ -10,7 +10,8 @@ xvar   outp  outn  vtune  vvar  vss                   vco_varactor
 xbank  outp  outn  b0  b1  b2  b3  vvar  vss          vco_capbank
 
 * fixed tank capacitance, the rest of 1.87 pF per side at 2.59 GHz
-xcfp   outp  vss  cap_cmim  w=28.4u l=28.4u           ; 1.21 pF
-xcfn   outn  vss  cap_cmim  w=28.4u l=28.4u
+* Lowered by 17 fF a side for the wider pair fingers, which keeps the band.
+xcfp   outp  vss  cap_cmim  w=28.2u l=28.2u           ; 1.20 pF
+xcfn   outn  vss  cap_cmim  w=28.2u l=28.2u
 
 .ends vco_core

@@ -4,7 +4,8 @@
 
 .subckt vco_div8 clk out vdd vss
 
-xdiv1  clk   div2  vdd  vss  tspc_div2
+* Only the first stage sees the full clock rate, so only it is sized up.
+xdiv1  clk   div2  vdd  vss  tspc_div2_fast
 xdiv2  div2  div4  vdd  vss  tspc_div2
 xdiv3  div4  out   vdd  vss  tspc_div2
 
