@@ -7,7 +7,7 @@ TCLSH   ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical check test signoff halving clean
+.PHONY: all typical check test signoff halving layout attempts crossings clean
 
 all: typical
 
@@ -23,10 +23,11 @@ typical:
 # Checks
 # ------------------------------------------------------------------------------
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(TCLSH) tests/run_tests.tcl
+	$(PYTHON_EXE) tests/run_rules_tests.py
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -38,18 +39,77 @@ signoff:
 # Step halving of the function bench
 # ------------------------------------------------------------------------------
 
-# The function deck is copied with its step halved to 1.5 ps, and both are run
-# at tt. Their tank frequencies must agree to 0.05%.
+# The function and balance decks are copied with their step halved to 1.5 ps,
+# and each pair is run at tt. Their tank frequencies must agree to 0.05%, and
+# the balance figures of each of two mismatch samples to 0.1 percentage point.
 halving:
 	mkdir -p build/halving
 	sed -e 's/^\.tran 3p 20n 0 3p/.tran 1.5p 20n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/function.sp > build/halving/function_half.sp
+	sed -e 's/^\.tran 3p 8n 0 3p/.tran 1.5p 8n 0 1.5p/' \
+	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
+	    benches/balance.sp > build/halving/balance_half.sp
 	printf '%s\n' 'include = "signoff/vco.toml"' '[[bench]]' 'name = "function_half"' \
 	    'deck = "build/halving/function_half.sp"' \
-	    'post = "tclsh tools/measure.tcl tone function.dat -from 5n"' > build/halving/halving.toml
+	    'post = "tclsh tools/measure.tcl tone function.dat -from 5n"' \
+	    '[[bench]]' 'name = "balance_half"' 'deck = "build/halving/balance_half.sp"' \
+	    'post = "tclsh tools/measure.tcl tone balance.dat -from 3n"' > build/halving/halving.toml
 	$(SIGNOFF) sim signoff/vco.toml function --corner tt --out build/halving/full
 	$(SIGNOFF) sim build/halving/halving.toml function_half --corner tt --out build/halving/half
+	$(SIGNOFF) sim signoff/vco.toml balance --corner tt --samples 2 --out build/halving/balance_full
+	$(SIGNOFF) sim build/halving/halving.toml balance_half --corner tt --samples 2 --out build/halving/balance_half
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s build/layout/vco_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/vco_core_magic.gds build/layout/vco_core.gds vco_core
+
+# ------------------------------------------------------------------------------
+# Records made outside CI
+# ------------------------------------------------------------------------------
+
+# Three class-C attempts at five cases each, three runs at a time. Each
+# case's signoff output is kept, failures too, and the table is generated
+# into the design notes' record.
+ATTEMPT_CASES := ss_hot ss_hot:1.32 ss_cold:1.32 ff_cold tt
+
+attempts:
+	rm -rf build/attempts
+	mkdir -p build/attempts
+	for attempt in 5x 7x coupling; do \
+	    for case in $(ATTEMPT_CASES); do echo "$$attempt $$case" | tr ':' ' '; done; \
+	done | xargs -P 3 -L 1 sh benches/attempts/run_case.sh
+	$(TCLSH) benches/attempts/record.tcl build/attempts > doc/class_c_attempts.rst
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, and the mode changes while oscillating. The record keeps every
+# figure and row verdict that signoff printed, failures too.
+CROSSING_CORNERS := ss_cold_high ff_hot_low tt_rlow_chigh tt_rhigh_clow ss_cold_rhigh_clow ff_cold_rlow_chigh
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim benches/crossings/crossings.toml bias buffer divider function startup \
+	        --corner $$corner -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	    echo "exit $$?" >> build/crossings/$$corner.log; \
+	done
+	$(SIGNOFF) sim benches/crossings/crossings.toml enable_toggle code_step --corner tt,ss_cold,ff_cold \
+	    -j 4 --out build/crossings/modes > build/crossings/modes.log 2>&1; \
+	    echo "exit $$?" >> build/crossings/modes.log
+	$(TCLSH) benches/crossings/record.tcl build/crossings $(CROSSING_CORNERS) modes > doc/crossings_record.txt
 
 clean:
 	rm -rf build

@@ -48,7 +48,9 @@ xc2b    d2     g2     0  0  sg13_lv_nmos  w=14u l=0.13u ng=4
 xc2c    d2     g2     0  0  sg13_lv_nmos  w=14u l=0.13u ng=4
 xc2d    d2     g2     0  0  sg13_lv_nmos  w=14u l=0.13u ng=4
 
-.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(temp_node)
+* The pair's gates are probed by their names in the core's extracted
+* netlist, which every configuration simulates.
+.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair_gp) v(xdut.xcore.xpair_gn) v(temp_node)
 
 .tran 3p 20n 0 3p
 
@@ -90,11 +92,11 @@ let vd2 = vector(nphase)
 let k = 0
 while k < nphase
   let tk = cross_b + (k + 0.5) * period / nphase
-  meas tran value find v(xdut.xcore.xpair.gp) at=$&tk > /dev/null
+  meas tran value find v(xdut.xcore.xpair_gp) at=$&tk > /dev/null
   let vg1[k] = value
   meas tran value find v(xdut.outp) at=$&tk > /dev/null
   let vd1[k] = value
-  meas tran value find v(xdut.xcore.xpair.gn) at=$&tk > /dev/null
+  meas tran value find v(xdut.xcore.xpair_gn) at=$&tk > /dev/null
   let vg2[k] = value
   meas tran value find v(xdut.outn) at=$&tk > /dev/null
   let vd2[k] = value

@@ -15,7 +15,9 @@ vco_macro startup bench
 
 inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
 
-.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair.gp)
+* The pair's gates are probed by their names in the core's extracted
+* netlist, which every configuration simulates.
+.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair_gp)
 
 .tran 3p 45n 0 3p
 
@@ -38,7 +40,7 @@ wrdata startup.dat outp outn
 
 let t_enable = 2n
 let vdiff = v(xdut.outp) - v(xdut.outn)
-let gate = v(xdut.xcore.xpair.gp)
+let gate = v(xdut.xcore.xpair_gp)
 
 let t_first = -1
 let t_last = -1

@@ -175,3 +175,107 @@ The first transistor runs changed two parts of the plan.
      - The own row divider_toggle holds ss_cold too. The first TSPC stage
        is still to be resized.
      - divider bench at ss_hot and ss_cold, listed in the pending list.
+
+4. Review of the class-C plan and the drawn core
+================================================
+
+The revision of the plan for class C, the trim with a neutral code, the drawn
+core and the CPU budget was reviewed by working each case by hand from the
+first cut's measured figures. Probe runs of the class-C plan followed, and a
+second reading of those runs corrected the record. The table keeps each case
+in the project's terms. R15 and R18 belonged to the two-state bias (a start
+level with a hand-over to a class-C level inside the macro), which was
+dropped when class C was shown out of reach, so both stand as dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - A start level at the first cut's VC (0.68 V) on a widened pair draws
+       6 mA or more, so a head resistor sized for class C pulls the tap
+       near 0.1 V and the pair never starts.
+     - high
+     - Dropped with the two-state bias. Each class-C attempt sets its start
+       level by the current it draws (about 2.5 mA at rest).
+     - attempt benches (make attempts), design notes section 2.
+   * - R16
+     - At a 160 deg conduction angle 1.9 mA at ss_hot, code 15 gives about
+       0.75 V, under the 0.8 V amplitude row.
+     - high
+     - Kept as analysis only, because the macro runs class AB.
+     - startup bench, row amplitude at ss_hot on the extracted core.
+   * - R17
+     - In class C the gate swings below ground, so the pair's VGD reaches
+       1.6 to 1.7 V at slow process on 1.32 V while only VDS is held there.
+     - high
+     - Own row on the peak VGD at ss_hot and ss_cold on 1.32 V, beside the
+       VDS row.
+     - function bench, own row stress_vgd_slow_high_supply.
+   * - R18
+     - Every tap stands on the replica diode, above the class-C level, and a
+       plain IREF times rppd level moves against the threshold.
+     - medium
+     - Dropped with the two-state bias. The attempts take their class-C
+       level as a fraction of the replica's voltage.
+     - attempt benches (make attempts).
+   * - R19
+     - Balance at 3 runs of 10 ns, the extra coverage runs and the model
+       runs exceed the CPU budget, and a 3-run binary search never reaches
+       code 0.
+     - medium
+     - Balance in at most 2 runs of 8 ns a sample (neutral code, then the
+       code computed from the imbalance and the corner's slope), clamped to
+       0 to 7.
+     - CPU table and whole-CI time in the README.
+   * - R20
+     - A tailless pair with a fixed gate bias does not reach class C within
+       the 1.5 V limits. Only triode limits the amplitude, and the drain
+       sits near 0 V while the gate peaks.
+     - high
+     - The macro runs class AB. Own row class_c_conduction at every corner,
+       unmet and listed as out of reach after three recorded attempts.
+     - conduction bench at every corner; attempts in the design notes.
+   * - R21
+     - I1/I0 marks 180 deg only for a linear cosine pulse, so it cannot
+       stand as the row's figure.
+     - medium
+     - The row holds the 1% angle. The 5% angle and I1/I0 are printed and
+       gate nothing.
+     - extractor tests on cosine, flat and dented pulses of known angle.
+   * - R22
+     - A row that saves a named schematic device finds no vector in the
+       extracted core, and a Fourier sum off by a factor of 2 would pass
+       unseen.
+     - medium
+     - The conduction bench finds the pair in whatever netlist is run by
+       its drain, gate and source nets, and fails where a side has no
+       device. Tests: a 150 deg cosine pulse reads 149.1 deg at 1% and
+       I1/I0 1.689, a flat one 150 deg and 1.476, a truncated record fails.
+     - extractor tests; conduction bench on the extracted core.
+   * - R23
+     - The attempts were unnamed, and a static class-C VC never starts.
+     - medium
+     - Three named attempts, each with a start level and a hand-over ramp
+       through a real source impedance, run at five cases.
+     - make attempts, table in the design notes.
+   * - R24
+     - Start-up had 3.8 ns of margin at ss_hot on the schematic, and a drawn
+       gate node would take it to about 30 ns.
+     - medium
+     - The startup bench prints gate settling, the growth time constant and
+       the final approach. The pair was widened to 4 x 14 um a side and the
+       gate resistor halved, for an effective gm of 9.0 mS at ss_hot,
+       code 15.
+     - startup bench at every corner on the extracted core.
+   * - R25
+     - The 8-tap string pairs tap k with tap 7 - k, so no code is neutral.
+     - low
+     - A 9-tap string, VC1 on taps 0 to 7 and VC2 on taps 8 to 1, so code 4
+       is neutral.
+     - bias bench, vc_offset_code4_mv at every corner.

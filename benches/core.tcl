@@ -1,13 +1,17 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# conduction.tcl   conduction angle of the pair on any netlist
+# core.tcl   pair conduction and device stress on any core netlist
 # ------------------------------------------------------------------------------
-# The pair's device names differ between the schematic and the extracted
-# core, so the devices are found by their nets: every sg13_lv_nmos whose
-# drain is a tank node, whose source is ground and whose gate is not. Their
-# channel currents (the PSP instance's ids, not the drain terminal current,
-# which carries the capacitive current) are summed a side and handed to
-# tools/measure.tcl conduction with the drains, which give the cycles.
+# Device and net names differ between the schematic and the extracted core,
+# so the devices are found by their nets. A pair device is an sg13_lv_nmos
+# between a tank node and ground whose gate is not grounded; extraction may
+# name its drain and source either way round, and PSP gives ids with its
+# conducting sign whichever way they are named. The channel currents (the
+# PSP instance's ids, not the
+# drain terminal current, which carries the capacitive current) are summed a
+# side and handed to tools/measure.tcl conduction with the drains, which
+# give the cycles. Every kit MOS device of the core is held to its peak
+# drain-source and gate-drain (or gate-source) voltage.
 
 package require Tcl 8.6
 
@@ -33,6 +37,7 @@ set parameters {code=0 vtune_v=1.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick
 set stop       14n
 set from       6n
 set cycles     16
+set mos_models {sg13_lv_nmos sg13_lv_pmos}
 
 # ------------------------------------------------------------------------------
 # SPICE reading
@@ -148,7 +153,8 @@ if {$top eq ""} {
 }
 
 # Walks the hierarchy below an instance, mapping each subcircuit's nets to
-# global names, and collects the kit nMOS devices as {path drain gate source}.
+# global names, and collects the kit MOS devices as
+# {path model drain gate source}.
 proc collect {subcircuits model path nodes} {
     set devices {}
     set ports [dict get $subcircuits $model ports]
@@ -164,9 +170,9 @@ proc collect {subcircuits model path nodes} {
         set global [lmap net $local {
             if {[dict exists $map $net]} {dict get $map $net} else {string cat $path . $net}
         }]
-        if {$child eq "sg13_lv_nmos"} {
+        if {$child in $::mos_models} {
             lassign $global drain gate source
-            lappend devices [list $path.$name $drain $gate $source]
+            lappend devices [list $path.$name $child $drain $gate $source]
         } elseif {[dict exists $subcircuits $child]} {
             lappend devices {*}[collect $subcircuits $child $path.$name $global]
         }
@@ -179,29 +185,48 @@ set devices [collect $known vco_macro $instance $nodes]
 set macro_ports [dict get $known vco_macro ports]
 set ground [lindex $nodes [lsearch -exact $macro_ports vss]]
 
-# The tank nodes are the inductor's two ends in the macro.
+# The tank nodes are the inductor's two ends in the macro, and the core is
+# the vco_core instance.
 set tank {}
+set core {}
 foreach entry [dict get $known vco_macro instances] {
     lassign $entry name local child
     if {$child eq "vco_inductor"} {
         set tank [list $instance.[lindex $local 0] $instance.[lindex $local 1]]
     }
+    if {$child eq "vco_core"} {
+        set core $instance.$name
+    }
 }
 if {[llength $tank] != 2} {
     fail "vco_macro has no vco_inductor instance to name the tank nodes"
 }
+if {$core eq ""} {
+    fail "vco_macro has no vco_core instance"
+}
+set core_devices [lmap device $devices {
+    if {![string match $core.* [lindex $device 0]]} continue
+    set device
+}]
+if {[llength $core_devices] == 0} {
+    fail "no kit MOS device found in $core"
+}
 
+# pair devices a side
 set sides {}
 foreach node $tank {
     set found {}
-    foreach device $devices {
-        lassign $device path drain gate source
-        if {$drain eq $node && $source eq $ground && $gate ne $ground} {
+    foreach device $core_devices {
+        lassign $device path model drain gate source
+        if {$model ne "sg13_lv_nmos" || $gate eq $ground} {
+            continue
+        }
+        if {[lsort [list $drain $source]] eq [lsort [list $node $ground]]} {
             lappend found $path
         }
     }
     if {[llength $found] == 0} {
-        fail "no sg13_lv_nmos has its drain on $node and its source on ground"
+        fail "no sg13_lv_nmos of $core lies between $node and ground"
     }
     lappend sides $found
 }
@@ -209,6 +234,31 @@ lassign $sides side_a side_b
 if {[llength $side_a] != [llength $side_b]} {
     fail "the pair is lopsided: [llength $side_a] devices on [lindex $tank 0],\
           [llength $side_b] on [lindex $tank 1]"
+}
+
+# Node pairs held to the stress limit, each once: drain to source, and gate
+# to either diffusion, since extraction names them either way round.
+proc voltage {node} {
+    expr {$node eq "0" ? "0" : "v($node)"}
+}
+set stress_pairs [dict create vds {} vgd {}]
+set stress_nodes {}
+foreach device $core_devices {
+    lassign $device path model drain gate source
+    foreach {kind a b} [list vds $drain $source vgd $gate $drain vgd $gate $source] {
+        if {$a eq $b} {
+            continue
+        }
+        set key [lsort [list $a $b]]
+        if {$key ni [dict get $stress_pairs $kind]} {
+            dict lappend stress_pairs $kind $key
+        }
+        foreach node [list $a $b] {
+            if {$node ne "0" && $node ni $stress_nodes} {
+                lappend stress_nodes $node
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -230,6 +280,9 @@ puts $channel ".save v([lindex $tank 0]) v([lindex $tank 1])"
 foreach path [concat $side_a $side_b] {
     puts $channel ".save @n.$path.nsg13_lv_nmos\[ids\]"
 }
+foreach node $stress_nodes {
+    puts $channel ".save v($node)"
+}
 puts $channel ".tran 3p $stop 0 3p"
 puts $channel ".control"
 puts $channel "set num_threads=1"
@@ -241,6 +294,19 @@ puts $channel "let i2 = [current_sum $side_b]"
 puts $channel "set wr_singlescale"
 puts $channel "set wr_vecnames"
 puts $channel "wrdata conduction.dat outp outn i1 i2"
+puts $channel "let window = time ge [expr {[string trimright $from n] * 1e-9}]"
+foreach kind {vds vgd} {
+    puts $channel "let stress_$kind = 0"
+    foreach pair [dict get $stress_pairs $kind] {
+        lassign $pair a b
+        puts $channel "let peak = vecmax(abs([voltage $a] - [voltage $b]) * window)"
+        puts $channel "if peak > stress_$kind"
+        puts $channel "  let stress_$kind = peak"
+        puts $channel "  echo \"note: $kind peak so far between $a and $b\""
+        puts $channel "end"
+    }
+    puts $channel "echo \"stress_${kind}_v = \$&stress_$kind\""
+}
 puts $channel ".endc"
 puts $channel ".end"
 close $channel
@@ -262,6 +328,24 @@ if {[regexp -nocase -line {^.*(error|no such vector|not found).*$} $log line]} {
 }
 
 puts "devices_per_side = [llength $side_a]"
+puts "core_devices = [llength $core_devices]"
+set worst {}
+foreach line [split $log "\n"] {
+    if {[regexp {^note: (vds|vgd) peak so far between (\S+) and (\S+)$} $line -> kind a b]} {
+        dict set worst $kind "$a and $b"
+    }
+    if {[regexp {^(stress_vds_v|stress_vgd_v) = (\S+)$} $line -> name value]} {
+        puts "$name = $value"
+    }
+}
+dict for {kind nodes} $worst {
+    puts "note: peak $kind between $nodes"
+}
+foreach name {stress_vds_v stress_vgd_v} {
+    if {![regexp -line "^$name = " $log]} {
+        fail "ngspice printed no $name"
+    }
+}
 if {[catch {exec [info nameofexecutable] [file join $root tools measure.tcl] conduction \
         conduction.dat -from $from -cycles $cycles 2>@ stderr} figures]} {
     fail "measure.tcl conduction failed"
