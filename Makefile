@@ -7,7 +7,7 @@ TCLSH   ?= tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical check test signoff halving layout attempts crossings clean
+.PHONY: all typical check test signoff halving layout layout_png attempts crossings clean
 
 all: typical
 
@@ -15,7 +15,7 @@ all: typical
 # Macro at typical
 # ------------------------------------------------------------------------------
 
-typical:
+typical: layout
 	$(SIGNOFF) sim signoff/vco.toml function --corner tt --out build/typical/function
 	$(SIGNOFF) sim signoff/vco.toml power --corner tt --out build/typical/power
 
@@ -42,7 +42,7 @@ signoff:
 # The function and balance decks are copied with their step halved to 1.5 ps,
 # and each pair is run at tt. Their tank frequencies must agree to 0.05%, and
 # the balance figures of each of two mismatch samples to 0.1 percentage point.
-halving:
+halving: layout
 	mkdir -p build/halving
 	sed -e 's/^\.tran 3p 20n 0 3p/.tran 1.5p 20n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
@@ -76,6 +76,10 @@ layout:
 	test -s build/layout/vco_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/vco_core_magic.gds build/layout/vco_core.gds vco_core
 
+# PNG of the drawn core for the README
+layout_png: layout
+	klayout -zz -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png -r layout/snapshot.py
+
 # ------------------------------------------------------------------------------
 # Records made outside CI
 # ------------------------------------------------------------------------------
@@ -85,7 +89,7 @@ layout:
 # into the design notes' record.
 ATTEMPT_CASES := ss_hot ss_hot:1.32 ss_cold:1.32 ff_cold tt
 
-attempts:
+attempts: layout
 	rm -rf build/attempts
 	mkdir -p build/attempts
 	for attempt in 5x 7x coupling; do \
@@ -98,7 +102,7 @@ attempts:
 # figure and row verdict that signoff printed, failures too.
 CROSSING_CORNERS := ss_cold_high ff_hot_low tt_rlow_chigh tt_rhigh_clow ss_cold_rhigh_clow ff_cold_rlow_chigh
 
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \

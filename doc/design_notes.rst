@@ -118,10 +118,276 @@ stage's own feedback and that inverter.
 1.12 Divider at ss_cold
 -----------------------
 
-The plan holds the divider's toggle rate at 3.5 GHz at ss_hot, taken as its
-slowest corner. The divider bench run at ss_cold divides the 3.5 GHz input by
-12.1, while it divides by 8 at 3.2 GHz there and at 3.5 GHz at ss_hot. Cold,
-slow devices at 1.08 V are the slower case for the TSPC stages. The own row
-divider_toggle now holds ss_cold as well and is unmet there. The macro still
-divides correctly at ss_cold, where the tank reaches at most 2.79 GHz
-(function row). The first stage is not resized yet.
+The plan held the divider's toggle rate at 3.5 GHz at ss_hot, taken as its
+slowest corner. The divider bench run at ss_cold divided the 3.5 GHz input by
+12.1, while it divided by 8 at 3.2 GHz there. At ss_cold the buffer's clock
+peaks at only 0.97 V at 3.5 GHz, and the first stage's series pull-down took
+its dynamic node q only to about 0.3 V in the high half, so the stage slipped
+cycles. Enlarging only the q pull-up and pull-down moved the failure to the
+precharge of y and the discharge of x. Every device of the first stage was
+about doubled (tspc_div2_fast). The chain now divides by 8.0000 at all four
+corners (divider_toggle, every corner), it still divides at 3.6 GHz at
+ss_cold and fails at 3.7 GHz, and the divider draws 0.175 mW at tt.
+
+2. Operating class
+==================
+
+2.1 Conduction of the kept pair
+-------------------------------
+
+The core bench finds the pair's devices in the simulated netlist and times
+each side's channel current above 1% and 5% of its own peak over 16 whole
+cycles at code 0, VTUNE 1.1 V. On the extracted core (README section 3) it
+reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1% angle (deg)
+     - 5% angle (deg)
+     - I1/I0
+     - DC a side (mA)
+   * - tt
+     - 250.0
+     - 208.7
+     - 0.986
+     - 2.03
+   * - ss_hot
+     - 281.4
+     - 240.7
+     - 1.053
+     - 1.87
+   * - ss_cold
+     - 243.1
+     - 205.4
+     - 1.020
+     - 1.98
+   * - ff_cold
+     - 251.3
+     - 205.9
+     - 0.952
+     - 2.22
+
+The pair runs class AB. VC rests above threshold, and each current pulse has
+a deep dent at its centre, where the drain sits near 0 V in triode while the
+gate peaks. I1/I0 stays near 1 because the dent takes the fundamental out of
+the pulse's middle.
+
+2.2 Three class-C attempts
+--------------------------
+
+Three attempts were run by ``make attempts`` (benches/attempts), each at five
+cases, with a start level and a hand-over to a class-C level. VC1 = VC2 comes
+from the replica diode of the real bias string, scaled by ks before the
+hand-over and by kc after it, as a divider across the replica switched in by
+a start-up timer would give it. The ramp runs from 16 to 22 ns, and the level
+reaches the gate resistors through 1.5 kohm with 0.49 pF at the bias end. The
+EN edge is at 2 ns, the tank starts from seeded noise as in the startup
+bench, and each run lasts 40 ns. t90 is taken to the amplitude at the end of
+the run, the angles and I1/I0 over 20 whole cycles from 26 ns, and the peak
+VDS and VGD of the pair from 24 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pair a side
+     - Coupling
+     - Gate resistor
+     - Fixed MIM
+     - Head resistor
+     - ks, kc
+   * - 1
+     - 4 x 55 um, 20 fingers each
+     - 864 fF
+     - 1.7 kohm
+     - 0.90 pF
+     - 100 ohm
+     - 0.93, 0.70
+   * - 2
+     - 4 x 77 um, 28 fingers each
+     - 1.18 pF
+     - 1.3 kohm
+     - 0.75 pF
+     - 100 ohm
+     - 0.88, 0.70
+   * - 3
+     - 4 x 11 um, 4 fingers each
+     - 693 fF (ratio 0.875)
+     - 2.9 kohm
+     - 1.19 pF
+     - 220 ohm
+     - 1.4, 0.85
+
+The start levels set about 2.5 mA at rest for the wide pairs. The class-C
+level of attempts 1 and 2 was chosen at ss_hot, code 15 from kc of 0.70, 0.74
+and 0.78, which gave 1% angles of 201, 206 and 210 deg for attempt 1. Attempt
+3 was first run with ks 1.25 and kc 0.70. It started too slowly at ss_hot and
+collapsed after the hand-over at ss_hot and tt, while it reached 179.8 deg at
+ss_cold on 1.32 V, so its levels were raised to those above. The table gives
+the runs of the last ``make attempts`` on the landed tree (schematic blocks,
+no drawn core).
+
+.. include:: class_c_attempts.rst
+
+2.3 Reading of the attempts
+---------------------------
+
+No attempt reaches class C at all five cases within the 1.5 V limits.
+Attempts 1 and 2 come closest, at 181 deg at ss_cold on 1.32 V, but there the
+differential swing reaches 1.7 V, the drains 1.70 to 1.72 V and the gate-drain
+voltage 1.87 to 1.98 V, and at tt the VGD is already 1.58 to 1.66 V. Their
+angle at ss_hot, code 15 stays at 201 to 202 deg. Attempt 3 holds every
+voltage under 1.4 V, but its angles are 195 to 208 deg, and at ss_hot, code 15
+the class-C level does not sustain the oscillation: the envelope falls from
+0.67 V at 22 ns to 0.30 V at 40 ns. With VC below threshold the pair's
+large-signal transconductance rises with the amplitude, so only triode at the
+drain minimum limits the swing, and a narrower pulse comes only with a larger
+swing, which the 1.5 V limits do not allow at 1.32 V.
+
+No attempt meets every row, so the pair of section 3.3 is kept and the macro
+runs class AB on its fixed dual gate bias. The own row class_c_conduction
+stays in the pending list as out of reach, with the kept design's worst
+figure of 281.4 deg (ss_hot, extracted core) and these three records.
+
+3. Corners, trim and start-up
+=============================
+
+The failures below were met while the corners and the mismatch run were
+closed. Figures before a fix come from ``signoff sim`` runs of the schematic
+at the corner named. Figures after it come from the ``signoff run
+signoff/vco.toml`` of the README's section 3, on the extracted core, unless a
+run is named.
+
+3.1 Trim with no neutral code
+-----------------------------
+
+The 8-tap string paired tap k with tap 7 - k, so VC1 - VC2 was an odd
+multiple of 8 mV and a matched pair could not be left untrimmed. The string
+now has 9 taps 8 mV apart, with VC1 on taps 0 to 7 and VC2 on taps 8 to 1,
+so code 4 gives VC1 = VC2 (vc_offset_code4_mv reads 0 at every corner). At
+code 4 the 10 mismatch samples of every corner spread from -0.17% to +0.12%
+of imbalance, and one code moves the imbalance by 0.117 (ss_hot) to 0.304
+(ff_cold) percentage points, so three codes either way cover at least three
+times the worst sample.
+
+3.2 Ripple at the gate resistors' bias end
+------------------------------------------
+
+Only about 10 fF held VC1 and VC2 after the EN switches, so the bias ends of
+the gate resistors carried 75 mV pp at the tank frequency at ss_hot. A
+capacitor to ground there would take its charge from the tap at the enable
+edge. A MIM across each switch, from the tap to VC1 (VC2), is charged to the
+tap level while EN is low and takes no net charge at the edge. At 4 pF it
+left 4.8 mV pp at ss_hot, but the crossing runs showed its cost at the
+disable edge (section 5): the pull-down must discharge it, and its charge
+comes from the tap. It is now 2 pF, for 8.6 mV pp at ss_hot and 9.2 mV pp at
+tt (1 pF gave 15.8 mV pp), measured at code 0 on the extracted core by a
+scratch copy of the function bench. The tap capacitors grew from 15 to
+22.5 pF a side for the wider pair's gate network, which holds the enable
+droop at 1.8%. The bias block now holds 53 pF, so IREF must lead EN by 2 us.
+
+3.3 Start-up at ss_hot
+----------------------
+
+The first cut's t90 of 26.2 ns at ss_hot, code 15 came from the gates'
+recovery after enable rather than from the pair's gm at rest. The drains fall
+by about 0.5 V at enable, the coupling capacitors carry the step onto the
+gates, and the gates recover through 5.8 kohm with a time constant that the
+head resistor's gain stretches to about 6 ns. The pair was widened from 4 x 11
+to 4 x 14 um a side with the coupling MIM at 320 fF (coupling ratio kept at
+0.8), the gate resistors were halved to 3.0 kohm, and the fixed MIM lost the
+17 fF a side that the wider fingers add. The effective gm, 2 (1/Rp + 2 C/tau)
+from the growth time constant tau of measure.tcl growth, rose from 7.5 to
+9.0 mS on the schematic (tau 1.87 to 1.23 ns, Rp 397 ohm from the pair-off AC
+peak), and reads 8.5 mS on the extracted core (tau 1.44 ns). t90 at ss_hot is
+21.2 ns on the extracted core, against 18.75 ns on the schematic.
+
+3.4 Balance search
+------------------
+
+The balance bench now runs code 4, then the code given by the signed
+imbalance over the corner's slope, only where it differs, each run 8 ns long
+from the harness's kick. Its in-deck window is 12 whole cycles between rising
+crossings of the differential voltage. Two faults of the measurement remain
+and are within the row's margin. At ff_cold the swing still grows by about 5%
+across the window, because the kick is sized for the typical swing, and this
+tilts the in-deck imbalance by 0.1 to 0.3 points. At the 3 ps step the
+in-deck peak is a sample, about 0.06 points off the post script's refined
+peak. Together they sent ff_cold sample 8 to code 3 in a design run, at 0.20%
+where code 4 gave about 0.10%. Averaging the 12 cycle peaks made it worse
+(0.52%), because of the growth. The worst sample reads 0.209% (ff_cold,
+sample 2) against the row's 5%. One halving run (tt, samples 1 and 2, make
+halving) moved the figure by 0.003 points.
+
+3.5 Lowest frequency at ff_cold without wire loads
+--------------------------------------------------
+
+The wire-load estimates inside the core were dropped before the layout was
+drawn, and the wider pair's fixed-MIM trim was made without them. On the
+schematic coverage_low then read 2.5034 GHz at ff_cold, over the 2.50 GHz
+limit. The extracted core adds about 137 fF a side, and coverage_low reads
+2.4534 GHz at ff_cold while coverage_high reads 2.7253 GHz at ss_hot, a
+margin of 1.9% and 2.1%, so the fixed MIM was left at 28.2 um.
+
+3.6 Noise estimate over a cycle
+-------------------------------
+
+The first estimate took the pair's noise at its resting point, which does not
+describe a cycle. The noise bench now takes 16 phases of one steady cycle,
+biases a copy of each side's devices at that phase's gate and drain voltages,
+reads the drain noise at f0 from .noise, and averages the densities over the
+phases. The noise factor is 7.50 and the estimate -118.3 dBc/Hz at tt on the
+extracted core. 8 and 32 phases gave the same figure within 0.01 dB on the
+schematic. The average carries no weighting by the phase's sensitivity to
+noise, so it remains an estimate.
+
+3.7 Conduction angle with a triode dent
+---------------------------------------
+
+The conduction measurement first took its cycles from the rising crossings of
+the two devices' current difference. With the pair widened, each current
+pulse falls to nearly zero in its middle, where the drain sits near 0 V in
+deep triode, and one of 24 cycles at tt was counted twice. The Fourier sum
+then ran over a wrong period and I1/I0 read 0.35. The cycles now come from
+the drains, and a test with a dented pulse holds it.
+
+3.8 Device stress on the extracted core
+---------------------------------------
+
+The function bench measured the stress of the pair, the varactors and one
+bank switch by probing their nets by schematic name, and these names do not
+exist in the extracted core, so the bench failed there. The core bench finds
+every MOS device of the core by its nets in whatever netlist is run and holds
+each one to its peak drain-source and gate-drain (or gate-source) voltage. The
+worst is a bank switch's gate to its inner plate at 1.417 V (ss_cold at
+1.32 V).
+
+4. Drawn core
+=============
+
+4.1 Tank capacitance
+--------------------
+
+The first extraction put the tank 4.45% lower than the schematic at tt, code 0
+(2.8355 against 2.9675 GHz). Runs with one group of extracted capacitors kept
+at a time gave the share of each: the tank wiring 2.2%, the 30 bank inner-plate
+nodes 1.8% (about 5 fF each, of which 1.1 fF is the MIM bottom plate to
+substrate and about 1.8 fF the switch's own strips), and the pair and varactor
+gates 0.6%. With no wiring capacitance the extracted devices give 2.9666 GHz,
+the schematic's figure. The drawn parts add about 137 fF a side against the
+plan's 0.30 pF for all parasitics. Because the bank's off-state capacitance is
+so small, the code-0 frequency is the most sensitive to the inner-plate
+nodes. The band still spans the rows at every corner (section 3.5), so no
+device was resized for it.
+
+4.2 Pair wiring
+---------------
+
+Contacts and drain vias cover the middle half of each pair finger, and the
+sources stay on Metal1, which cut the drain-to-source coupling at a little
+more series resistance. The pair's drain and gate buses are stacked, so their
+coupling is not exactly mirrored: outp to gn carries 7.3 fF and outn to gp
+4.1 fF. The imbalance this gives, 0.039% at tt, code 0, is small beside the
+mismatch spread.

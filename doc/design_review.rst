@@ -91,9 +91,9 @@ it. "Not built yet" marks a case whose part belongs to a later step.
 ============================
 
 A second reading of the plan against the specification found four more
-cases. R11 and R12 were each shown by one short run of the schematic. R9 and
-R10 belong to parts that are not built yet, so they were not simulated, and
-each stands in the pending list.
+cases. R11 and R12 were each shown by one short run of the schematic. R9 was
+closed when the core was drawn. R10 belongs to the model step, which is not
+built yet, so it was not simulated and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,8 @@ each stands in the pending list.
      - Once vco_core is drawn, a configuration of kind analog holds its
        extracted netlist inside the macro, these rows run there, and the
        CPU table counts them twice.
-     - not built yet (layout step), listed in the pending list.
+     - signoff/vco_core.toml (DRC, LVS, function_extracted) and every row
+       of signoff/vco.toml on the extracted core.
    * - R10
      - Code overlap rests on a tuning range that transistors only see at
        VTUNE 0.6 V. A varactor that flattens at full swing could leave
@@ -138,9 +139,8 @@ each stands in the pending list.
      - medium
      - A higher start tap that drops to a class-C tap once the swing has
        built up, with the conduction angle printed and held below 180 deg.
-     - still open, listed in the pending list. The function deck with one
-       pair device's current saved gives a conduction angle of 255 deg at
-       tt, 248 deg at ss_cold and 246 deg at ff_cold (schematic).
+     - own row class_c_conduction (core bench, every corner), unmet and
+       listed as out of reach after three recorded attempts (R20 to R23).
 
 3. Changes found in design
 ==========================
@@ -172,9 +172,9 @@ The first transistor runs changed two parts of the plan.
        At ss_cold the chain divides a 3.5 GHz input by 12.1 and a 3.2 GHz
        input by 8, so the slow, cold corner sets the margin.
      - medium
-     - The own row divider_toggle holds ss_cold too. The first TSPC stage
-       is still to be resized.
-     - divider bench at ss_hot and ss_cold, listed in the pending list.
+     - The own row divider_toggle holds every corner, and the first TSPC
+       stage is resized (tspc_div2_fast).
+     - divider bench, own row divider_toggle at every corner.
 
 4. Review of the class-C plan and the drawn core
 ================================================

@@ -162,21 +162,22 @@ xcb5   vc2_tap  vss  cap_cmim  w=50u l=50u
 * VC1 switch and pull-down
 xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; as a selector stage
 xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10  ; discharges the bypass within a few ns
-xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u        ; holds 0 V only
+xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u        ; empties bypass and gates in about 2 ns, so EN low stops the pair
 
 * VC2 switch and pull-down
 xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
 xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10
-xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=1u  l=0.13u
+xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u
 
 * switch bypass
 * The gate resistor feeds tank-frequency current into vc1 and vc2, and the
 * switch alone left tens of mV of ripple there. Each capacitor returns it to
-* its tap. It is placed across the switch rather than to ground: it already
-* holds the tap level while EN is low, so at the enable edge it draws no
-* charge from the tap, and the switch only has to discharge it.
-xcsa   vc1_tap  vc1  cap_cmim  w=51.6u l=51.6u   ; 4.0 pF, ripple of a few mV at ss_hot
-xcsb   vc2_tap  vc2  cap_cmim  w=51.6u l=51.6u
+* its tap. Across the switch it is charged to the tap level while EN is low,
+* so the enable edge takes no charge from the tap for it. Disabling does take
+* that charge from the tap, so the capacitor is kept at 2 pF: after a short EN
+* toggle the tap restarts about 10% low and recovers through the string.
+xcsa   vc1_tap  vc1  cap_cmim  w=36.5u l=36.5u   ; 2.0 pF, 8.6 mV pp of ripple at ss_hot
+xcsb   vc2_tap  vc2  cap_cmim  w=36.5u l=36.5u
 
 * wiring estimate, removed once drawn
 xwa    vc1_tap  vss  cparasitic  c=20f

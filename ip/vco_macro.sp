@@ -11,8 +11,9 @@ xbias  iref  en  t0  t1  t2  vc1  vc2  vvar  vdd  vss            vco_bias
 xcore  outp  outn  vc1  vc2  vvar  vtune  b0  b1  b2  b3  vss       vco_core
 xind   outp  outn  tap                                          vco_inductor
 
-* head resistor, sets the tap near 0.6 V at tt so the drain peak stays under 1.5 V
-xrhd   vdd   tap   vss  rppd  w=10u l=5.77u b=0                  ; 150 ohm
+* head resistor, sets the tap so the drain peak stays under 1.5 V
+* 150 ohm left 0.79 V of amplitude at fast process on 1.08 V and 125 C.
+xrhd   vdd   tap   vss  rppd  w=10u l=5.37u b=0                  ; 140 ohm
 
 * tap decoupling, R_head x C below 1 ns
 xcta   tap   vss   cap_cmim  w=40u l=40u                          ; 2.4 pF

@@ -8,7 +8,7 @@ vco_macro enable toggle bench
 
 .param code=0 vtune_v=1.1 trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m
 
-.include ../harness.sp
+.include harness.sp
 
 vtoggle en_toggle 0  pwl(0 {vsup_v} 8n {vsup_v} 8.1n 0 14n 0 14.1n {vsup_v})
 rtoggle en_toggle en 10

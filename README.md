@@ -7,22 +7,23 @@
 autoband-vco is a trimmed 2.59 GHz LC VCO hard macro for the local oscillator
 of a sub-6 GHz NR receiver on IHP SG13G2. It tunes 2.50 to 2.67 GHz over a
 1.08 to 1.32 V supply and -40 to 125 C. A tailless cross-coupled pair of
-sg13_lv nMOS devices, meant to run class C, drives a tank of a lumped 4.0 nH
-differential inductor, a fixed
-MIM capacitor, AC-coupled MOS varactors and a 4-bit switched MIM bank. The
-pair's gates take two separate bias voltages (VC1, VC2) through rppd
-resistors from an rppd bias string with a 3-bit trim. AC-coupled self-biased
-inverter buffers give the LO outputs, and a TSPC divide-by-8 feeds the
-band-trim search.
+sg13_lv nMOS devices drives a tank of a lumped 4.0 nH differential inductor, a
+fixed MIM capacitor, AC-coupled MOS varactors and a 4-bit switched MIM bank.
+The pair's gates take two separate bias voltages (VC1, VC2) through rppd
+resistors from an rppd bias string with a 3-bit trim about a neutral code.
+AC-coupled self-biased inverter buffers give the LO outputs, and a TSPC
+divide-by-8 feeds the band-trim search.
 
-This is the first cut of the whole macro as schematic transistors. The
-Verilog-A model, the band-trim logic, the drawn core and the datasheet are not
-built yet, and every row that they carry is on the pending list.
+The core (pair, varactors, bank and fixed MIM) is drawn in Magic by a Tcl
+script and every row of the macro runs on its extracted netlist, with the
+other blocks as schematic transistors. The pair runs class AB, not class C
+(section 4). The Verilog-A model, the band-trim logic and the datasheet are
+not built yet, and every row that they carry is on the pending list.
 
 ## 1. Block diagram
 
 ```
- IREF ─►┌─────────┐ VC1,VC2 ┌───────────────────── vco_core ──────────────────────┐
+ IREF ─►┌─────────┐ VC1,VC2 ┌───────────────── vco_core (drawn) ──────────────────┐
  T[2:0]►│vco_bias │────────►│ vco_pair   vco_varactor ◄─VTUNE   vco_capbank ◄─B[3:0]│
  EN ───►│         │ VVAR ──►│      outp ═══════════════════════════════ outn       │
         └─────────┘         └──────┬─────────────────┬─────────────────────┬───────┘
@@ -32,20 +33,22 @@ built yet, and every row that they carry is on the pending list.
                                    └──► vco_div8 ──► DIV8
 ```
 
-Each block is one hand-written SPICE subcircuit in ip/.
+Each block is one hand-written SPICE subcircuit in ip/, and the core's layout
+is drawn by layout/vco_core.tcl.
 
-| Block        | File                 | Contents                                                        |
-|--------------|----------------------|-----------------------------------------------------------------|
-| vco_pair     | ip/vco_pair.sp       | cross-coupled pair of four 11 um devices a side, gate coupling, rppd gate resistors |
-| vco_varactor | ip/vco_varactor.sp   | AC-coupled MOS varactors biased from VVAR                       |
-| vco_capbank  | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
-| vco_core     | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the block to be drawn      |
-| vco_inductor | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss            |
-| vco_bias     | ip/vco_bias.sp       | rppd string on a replica diode, trim selection, EN gating       |
-| vco_buffer   | ip/vco_buffer.sp     | AC-coupled self-biased inverter and output inverter             |
-| tspc_div2    | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter                    |
-| vco_div8     | ip/vco_div8.sp       | three tspc_div2 stages                                          |
-| vco_macro    | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling         |
+| Block          | File                 | Contents                                                        |
+|----------------|----------------------|-----------------------------------------------------------------|
+| vco_pair       | ip/vco_pair.sp       | cross-coupled pair of four 14 um devices a side, 320 fF gate coupling, 3.0 kohm rppd gate resistors |
+| vco_varactor   | ip/vco_varactor.sp   | AC-coupled MOS varactors biased from VVAR                       |
+| vco_capbank    | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
+| vco_core       | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the drawn block            |
+| vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss            |
+| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 4 pF |
+| vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and output inverter             |
+| tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold            |
+| tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter                    |
+| vco_div8       | ip/vco_div8.sp       | tspc_div2_fast and two tspc_div2                                |
+| vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling         |
 
 ## 2. Pins
 
@@ -55,110 +58,145 @@ The macro's pins are listed below.
 |---------|-----------|-----------------------------------------------------------|
 | VDD     | supply    | 1.08 to 1.32 V                                            |
 | VSS     | supply    | ground                                                    |
-| IREF    | input     | 50 uA bench current into the bias string, 1 us before EN  |
+| IREF    | input     | 50 uA bench current into the bias string, 2 us before EN  |
 | EN      | input     | enables the pair gates and the buffers                    |
 | VTUNE   | input     | 0.1 to 1.1 V, frequency rises with VTUNE                  |
 | B[3:0]  | input     | bank code, code 15 is the lowest band                     |
-| T[2:0]  | input     | VC trim, a higher code raises VC1 and lowers VC2          |
+| T[2:0]  | input     | VC trim, code 4 neutral, a higher code raises VC1 and lowers VC2 by 8 mV a code each |
 | LOP/LON | output    | rail-to-rail LO outputs                                   |
 | DIV8    | output    | LOP divided by 8                                          |
 
+The drawn core's ports are outp, outn, vc1, vc2, vvar, vtune, b0 to b3 and
+vss. Nothing inside the core uses VDD, so the core has no VDD port.
+
 ## 3. Results
 
-The table gives the worst figure over the corners of each row from
-`signoff run signoff/vco.toml` on the schematic (section 5 gives its run time).
-Every figure comes from the schematic. No layout is drawn, so no figure is
-extracted yet, and the model rows are not built.
+The table gives the worst figure over the corners of each row from the
+`signoff run` of each configuration in the whole CI run of section 7. Every
+macro figure comes from the macro with the extracted core and the other
+blocks as schematic transistors ("extracted core"). signoff's table marks
+these rows "on the schematic", because the blocks outside the core have no
+layout; the netlist of every run (cells.spice in its run folder) holds the
+extracted vco_core. The buffer, bias, divider and tank rows run their blocks
+alone on the schematic.
 
-| Row                          | Limit              | Worst figure   | Corner               |
-|------------------------------|--------------------|----------------|----------------------|
-| function_typical (DIV8 ratio)| 7.96 to 8.04       | 8.0000         | tt                   |
-| function (DIV8 ratio)        | 7.96 to 8.04       | 8.0001         | ff_cold              |
-| coverage_low                 | 2.50 GHz or less   | 2.4755 GHz     | ff_cold              |
-| coverage_high                | 2.67 GHz or more   | 2.7879 GHz     | ss_hot               |
-| startup (t90)                | 30 ns or less      | 26.21 ns       | ss_hot               |
-| amplitude                    | 0.8 V or more      | 0.888 V        | ss_hot               |
-| balance, 10 samples a corner | 5% or less         | 0.51%          | ss_cold, sample 9    |
-| pushing                      | 120 MHz/V or less  | 18.0 MHz/V     | ff_cold              |
-| power                        | 10 mW or less      | 5.71 mW        | tt                   |
-| buffer_startup               | 30 ns or less      | 2.92 ns        | ss_cold              |
-| buffer_stability             | 60 deg or more     | 63.4 deg       | ff_cold              |
-| phase_noise (estimate)       | -115 dBc/Hz        | -118.6 dBc/Hz  | tt                   |
-| stress_vds (own)             | 1.5 V or less      | 1.342 V        | ff_cold              |
-| stress_vgd (own)             | 1.5 V or less      | 1.385 V        | ff_cold              |
-| stress_vds_slow_high_supply (own) | 1.5 V or less | 1.432 V        | ss_hot at 1.32 V     |
-| tank_inductance (own)        | 3.96 to 4.04 nH    | 4.000 nH       | tt                   |
-| bias_headroom (own)          | 0.8 V or less      | 0.792 V        | ss_cold              |
-| divider_toggle (own)         | 7.96 to 8.04       | 12.1, unmet    | ss_cold              |
+| Row                               | Limit             | Worst figure   | Corner            | Netlist        |
+|-----------------------------------|-------------------|----------------|-------------------|----------------|
+| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0001         | tt                | extracted core |
+| function (DIV8 ratio)             | 7.96 to 8.04      | 8.0002         | ff_cold           | extracted core |
+| function_extracted (vco_core.toml)| 7.96 to 8.04      | 8.0002         | ff_cold           | extracted core |
+| coverage_low                      | 2.50 GHz or less  | 2.4534 GHz     | ff_cold           | extracted core |
+| coverage_high                     | 2.67 GHz or more  | 2.7253 GHz     | ss_hot            | extracted core |
+| startup (t90)                     | 30 ns or less     | 21.18 ns       | ss_hot            | extracted core |
+| amplitude                         | 0.8 V or more     | 0.876 V        | ss_hot            | extracted core |
+| balance, 10 samples a corner      | 5% or less        | 0.209%         | ff_cold, sample 2 | extracted core |
+| pushing                           | 120 MHz/V or less | 25.95 MHz/V    | ff_cold           | extracted core |
+| power                             | 10 mW or less     | 6.10 mW        | tt                | extracted core |
+| buffer_startup                    | 30 ns or less     | 2.92 ns        | ss_cold           | schematic      |
+| buffer_stability                  | 60 deg or more    | 63.4 deg       | ff_cold           | schematic      |
+| rule_latchup (LU.b)               | 0                 | 0              | drawn core        | layout         |
+| rule_wide_spacing                 | 0                 | 0              | drawn core        | layout         |
+| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.3 dBc/Hz  | tt                | extracted core |
+| stress_vds (own)                  | 1.5 V or less     | 1.264 V        | ff_cold           | extracted core |
+| stress_vgd (own)                  | 1.5 V or less     | 1.334 V        | ff_cold           | extracted core |
+| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.366 V        | ss_hot at 1.32 V  | extracted core |
+| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.417 V        | ss_cold at 1.32 V | extracted core |
+| class_c_conduction (own)          | under 180 deg     | 281.4 deg, unmet | ss_hot          | extracted core |
+| tank_inductance (own)             | 3.96 to 4.04 nH   | 4.000 nH       | tt                | schematic      |
+| bias_headroom (own)               | 0.8 V or less     | 0.792 V        | ss_cold           | schematic      |
+| divider_toggle (own)              | 7.96 to 8.04      | 8.0000         | every corner      | schematic      |
 
-The phase noise is a Leeson estimate from .noise and the tank's Rp, not a
-periodic noise analysis. divider_toggle divides a 3.5 GHz input by 8 at
-ss_hot but not at ss_cold, where it divides correctly at 3.2 GHz, and it
-stands in signoff/pending. The tank reaches at most 2.79 GHz at ss_cold. The trim, model, logic, flow and layout rule rows are
-not measured yet and stand in signoff/pending, as do the drawn core, the
-three later planted faults, the transistor check of each code's tuning range
-and the class-C conduction angle. The function deck at tt, run with one pair
-device's current saved, shows that device conducting for 255 deg of each
-cycle on the schematic. The pair runs class AB, which is an open fault of this
-cut.
-The planted buffer fault (feedback resistor taken from the second inverter)
-is caught by buffer_startup, which reads 40 ns at every corner with it.
+The core configuration (signoff/vco_core.toml) passes the kit's DRC, LVS
+against the schematic of vco_core and its three child blocks, and
+function_extracted at every corner, and ends in SIGNOFF PASS. The phase noise
+is a Leeson estimate from .noise, with the pair's noise averaged over 16
+phases of one cycle, and the tank's Rp, not a periodic noise analysis. The
+stress rows hold every MOS device of the core, found by its nets. The trim,
+model, logic and flow rows are not measured yet and stand in signoff/pending,
+as do the three later planted faults and the transistor check of each code's
+tuning range.
 
-## 4. Sign-off
+Two planted faults are caught. With the buffer's feedback resistor taken from
+the second inverter, buffer_startup reads 40 ns at every corner. With one
+pair finger left out of the layout script, LVS reports the outp device 42 um
+wide against the schematic's 56 um.
+
+## 4. Operating class
+
+The pair runs class AB on its fixed dual gate bias. The core bench finds the
+pair's devices in the simulated netlist and times each one's channel current
+above 1% of its own peak: 250.0 deg at tt, 281.4 deg at ss_hot, 243.1 deg at
+ss_cold and 251.3 deg at ff_cold on the extracted core, with I1/I0 of 0.95 to
+1.05 and 5% angles of 205 to 241 deg. Three class-C attempts, each with a
+start level and a hand-over to a class-C level taken from the replica diode,
+were run at five cases by `make attempts` (a 5x pair, a 7x pair, and a
+coupling ratio of 0.875 with a lower tap). The wide pairs reached 181 deg at
+ss_cold on 1.32 V only with 1.9 to 2.0 V across gate and drain, and the
+coupling attempt stayed at 195 to 208 deg and collapsed at ss_hot, code 15.
+The VCO macro design notes (section 2) hold the three records. The row
+class_c_conduction is therefore unmet and stands in signoff/pending as out of
+reach, with its three records in its out_of_reach key.
+
+## 5. Layout
+
+layout/vco_core.tcl draws the core in Magic from the kit's device generators
+and writes build/layout/vco_core.gds, and layout/extblock.py adds the EXTBlock
+layer that Magic leaves off rppd. The core is 97.8 x 226 um and mirrored about
+the tank axis: the tank nodes run on two TopMetal2 lines to their ports on the
+top edge, with the fixed MIMs, the coupling MIMs, the pair as one ABBA row
+with a dummy at each end, the varactors, the 15 bank rows and the bias
+inverters below. The extracted core adds about 137 fF to each tank node, which
+lowers the tank by 4.45% at tt, code 0 (VCO macro design notes, section 4).
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The two locked layout rules are measured by tools/rules.py with KLayout's
+Python module, because both are distance and projection checks between
+derived layers, which klayout.db's region operations express directly and
+Magic's Tcl does not. Its tests (tests/run_rules_tests.py) build small layouts
+inside the test.
+
+## 6. Sign-off
 
 `signoff` is a tool the project needs. It holds every figure of the benches to
-the specification's rows in signoff/vco.limits.toml (copied unchanged) and the
-project's own rows in signoff/vco.toml. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, signoff/pending, which `make check` prints with the rest of the run. The
-run of section 3 ends in SIGNOFF OPEN.
+the specification's rows in signoff/vco.limits.toml and
+signoff/vco_core.limits.toml (both copied unchanged) and the project's own
+rows in signoff/vco.toml. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending, which `make check` prints with the rest of the run.
+signoff/vco_core.toml ends in SIGNOFF PASS and signoff/vco.toml in SIGNOFF
+OPEN.
 
 ```
-make          # macro at tt: frequency, amplitude, power
-make check    # extractor tests, then signoff run on each configuration
-make halving  # function bench at 3 ps and at 1.5 ps
+make            # macro at tt: frequency, amplitude, power
+make check      # extractor and rule tests, the layout, then signoff run on each configuration
+make layout     # build/layout/vco_core.gds from layout/vco_core.tcl
+make halving    # function and balance benches at 3 ps and at 1.5 ps
+make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts.rst
+make crossings  # each block's shortest bench at the crossings, into doc/crossings_record.txt
 ```
 
-`make check` needs ngspice, tclsh, patch, the IHP SG13G2 kit under PDK_ROOT
-and signoff. `.ci/run` installs what is missing from apt and runs it.
+`make check` needs ngspice, tclsh, patch, Magic, netgen, KLayout with its
+Python module, the IHP SG13G2 kit under PDK_ROOT and signoff. `.ci/run`
+installs what is missing from apt and runs it. `make attempts` and
+`make crossings` run outside CI, and their records are committed with their
+generators.
 
-## 5. Run time
+## 7. Run time
 
-The CPU time of each bench comes from the start and end times of each run's
-files in build/signoff/vco/spec of `signoff run signoff/vco.toml`, with every
-ngspice run on one thread and eight runs at a time on 8 cores.
+RUNTIME_PLACEHOLDER
 
-| Bench    | Runs | CPU time, min | Per run, s |
-|----------|------|---------------|------------|
-| balance  | 40   | 31.4          | 47         |
-| startup  | 4    | 4.2           | 62         |
-| pushing  | 4    | 3.8           | 57         |
-| coverage | 4    | 2.6           | 39         |
-| function | 6    | 2.0           | 20         |
-| buffer   | 4    | 0.6           | 8          |
-| divider  | 2    | 0.5           | 16         |
-| noise    | 1    | 0.4           | 23         |
-| power    | 1    | 0.3           | 18         |
-| bias     | 4    | 0.2           | 4          |
-| tank     | 1    | 0.0           | 0.2        |
-| Total    | 71   | 46.0          |            |
+## 8. Integration step
 
-The whole `signoff run` took 6.1 min of wall time and 46.7 CPU-minutes on
-8 cores, with the planted fault's run included. The 3-step trim search of
-the balance bench takes two thirds of it. The whole of `.ci/run` (extractor
-tests and `signoff run`) in a clean clone with an empty HOME took 7.1 min of
-wall time and 53.4 CPU-minutes on 8 cores, in the run before the divider's
-ss_cold run was added.
+`make halving` ran the function bench at tt at its 3 ps step and at 1.5 ps on
+the extracted core. The tank frequency moved from 2.8355 GHz to 2.8359 GHz,
+by 0.014%, against the plan's bound of 0.05% (trapezoidal integration). The
+balance figure of tt samples 1 and 2 moved from 0.0152% to 0.0154% and from
+0.0750% to 0.0752%, by 0.0002 percentage points against a bound of 0.1.
 
-## 6. Integration step
-
-The function bench at tt was run at its 3 ps step and at 1.5 ps by
-`make halving`. The tank frequency moved from 2.908970 GHz to 2.909473 GHz,
-by 0.017%, against the plan's bound of 0.05% (schematic, trapezoidal
-integration).
-
-## 7. Documents
+## 9. Documents
 
 The VCO macro design review record holds the review of the plan, each failing
 case with its fix and the run that covers it. The VCO macro design notes hold
-the design failures met, with cause and fix. Both are in doc/.
+the design failures met with cause and fix, and the three class-C attempts.
+The crossings record holds every figure of `make crossings`. All are in doc/.
