@@ -804,21 +804,30 @@ proc measure_pushing {positional options} {
 # Conduction angle of the pair
 # ------------------------------------------------------------------------------
 
-# Time within [start, end] during which values lie above level, with each
-# crossing interpolated between samples.
-proc time_above {times values level start end} {
-    set total 0.0
-    set count [llength $times]
-    for {set i 0} {$i < $count - 1} {incr i} {
+# The record's steps clipped to [start, end], as {t0 v0 t1 v1} with the
+# values interpolated at the clipped ends.
+proc clipped_steps {times values start end} {
+    set steps {}
+    for {set i 0} {$i < [llength $times] - 1} {incr i} {
         set t0 [lindex $times $i]
         set t1 [lindex $times $i+1]
         if {$t1 <= $start || $t0 >= $end || $t1 == $t0} {
             continue
         }
-        set v0 [interpolate $times $values $i [expr {max($t0, $start)}]]
-        set v1 [interpolate $times $values $i [expr {min($t1, $end)}]]
         set t0 [expr {max($t0, $start)}]
         set t1 [expr {min($t1, $end)}]
+        lappend steps [list $t0 [interpolate $times $values $i $t0] \
+                            $t1 [interpolate $times $values $i $t1]]
+    }
+    return $steps
+}
+
+# Time within [start, end] during which values lie above level, with each
+# crossing interpolated between samples.
+proc time_above {times values level start end} {
+    set total 0.0
+    foreach step [clipped_steps $times $values $start $end] {
+        lassign $step t0 v0 t1 v1
         if {$v0 > $level && $v1 > $level} {
             set total [expr {$total + $t1 - $t0}]
         } elseif {$v0 > $level || $v1 > $level} {
@@ -840,17 +849,8 @@ proc harmonics {times values start end frequency} {
     set sum0 0.0
     set sum_cos 0.0
     set sum_sin 0.0
-    set count [llength $times]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set t0 [lindex $times $i]
-        set t1 [lindex $times $i+1]
-        if {$t1 <= $start || $t0 >= $end || $t1 == $t0} {
-            continue
-        }
-        set a [expr {max($t0, $start)}]
-        set b [expr {min($t1, $end)}]
-        set va [interpolate $times $values $i $a]
-        set vb [interpolate $times $values $i $b]
+    foreach step [clipped_steps $times $values $start $end] {
+        lassign $step a va b vb
         set h [expr {$b - $a}]
         set sum0    [expr {$sum0 + $h * ($va + $vb) / 2.0}]
         set sum_cos [expr {$sum_cos + $h * ($va * cos($omega * $a) + $vb * cos($omega * $b)) / 2.0}]
