@@ -391,3 +391,42 @@ more series resistance. The pair's drain and gate buses are stacked, so their
 coupling is not exactly mirrored: outp to gn carries 7.3 fF and outn to gp
 4.1 fF. The imbalance this gives, 0.039% at tt, code 0, is small beside the
 mismatch spread.
+
+5. Crossings
+============
+
+``make crossings`` ran each block's shortest bench (bias, buffer, divider,
+function and startup) once at six crossings of the specification's ranges,
+and the EN toggle and a code step while oscillating at tt, ss_cold and
+ff_cold. The crossings are slow process at 1.32 V and -40 C; fast process at
+1.08 V and 125 C; and rppd at one extreme with MIM at the other against each
+process (low rppd with high MIM at tt and ff_cold, high rppd with low MIM at
+tt and ss_cold). Every figure and row verdict is in the crossings record in
+doc/, and the figures below come from its last run, on the extracted core.
+
+The first run found three misses, and two were mended:
+
+* At fast process, 1.08 V and 125 C the amplitude read 0.793 V against the
+  0.8 V of the amplitude row. Fast devices draw the most current through the
+  head resistor, which lowers the tap most at the bottom of the supply. The
+  head resistor went from 150 to 140 ohm, and the amplitude there reads
+  0.844 V. The case is kept as the own row amplitude_fast_hot_low. At ss_hot
+  the amplitude rose to 0.917 V, and the worst gate-drain voltage at slow
+  process on 1.32 V to 1.438 V (scratch runs of the same benches).
+* EN low for 6 ns while oscillating did not stop the oscillator at tt and
+  ss_cold: the 1 um pull-down needed tens of ns to discharge the 4 pF switch
+  bypass. With a 4 um pull-down the oscillator stopped, but at ss_cold the
+  restart took more than 26 ns, because the discharge had drawn the bypass's
+  charge from the tap and left it 15% low. With the bypass at 2 pF and the
+  4 um pull-down the restart takes 9.3 ns at tt, 14.9 ns at ss_cold and
+  6.7 ns at ff_cold. The case is kept as the own row enable_restart at ss_hot
+  and ss_cold.
+* At slow process, 1.08 V and -40 C with high rppd and low MIM the top of the
+  bias string reads 0.822 V against the 0.8 V of bias_headroom. It was not
+  mended, because the top of the string is the varactor bias and moving it
+  moves the tuning curves, and it stands in the pending list.
+
+Every other row held at every crossing. The DIV8 ratio lay within 7.9985 to
+8.0001 and the startup time within 12.8 to 14.9 ns. The code step from 0 to
+15 and back returned to within 0.05% of the code-0 frequency 12 ns after the
+step at all three corners.
