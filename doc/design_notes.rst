@@ -427,6 +427,6 @@ The first run found three misses, and two were mended:
   moves the tuning curves, and it stands in the pending list.
 
 Every other row held at every crossing. The DIV8 ratio lay within 7.9985 to
-8.0001 and the startup time within 12.8 to 14.9 ns. The code step from 0 to
+8.0000 and the startup time within 12.6 to 14.9 ns. The code step from 0 to
 15 and back returned to within 0.05% of the code-0 frequency 12 ns after the
 step at all three corners.
