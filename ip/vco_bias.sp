@@ -2,7 +2,7 @@
 * vco_bias.sp   rppd bias string with trimmed and gated VC taps
 * ------------------------------------------------------------------------------
 * Every level comes from IREF through one rppd string standing on a replica
-* diode. IREF must lead EN by 2 us so that the 57 pF of decoupling is charged.
+* diode. IREF must lead EN by 2 us so that the 53 pF of decoupling is charged.
 
 .subckt vco_bias iref en t0 t1 t2 vc1 vc2 vvar vdd vss
 
