@@ -85,8 +85,8 @@ layout_png: layout
 # ------------------------------------------------------------------------------
 
 # Three class-C attempts at five cases each, three runs at a time. Each
-# case's signoff output is kept, failures too, and the table is generated
-# into the design notes' record.
+# case's signoff output is kept, failures too, and one record an attempt is
+# generated into doc/class_c_attempts.
 ATTEMPT_CASES := ss_hot ss_hot:1.32 ss_cold:1.32 ff_cold tt
 
 attempts: layout
@@ -95,7 +95,7 @@ attempts: layout
 	for attempt in 5x 7x coupling; do \
 	    for case in $(ATTEMPT_CASES); do echo "$$attempt $$case" | tr ':' ' '; done; \
 	done | xargs -P 3 -L 1 sh benches/attempts/run_case.sh
-	$(TCLSH) benches/attempts/record.tcl build/attempts > doc/class_c_attempts.rst
+	$(TCLSH) benches/attempts/record.tcl build/attempts doc/class_c_attempts
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, and the mode changes while oscillating. The record keeps every

@@ -229,7 +229,11 @@ ss_cold on 1.32 V, so its levels were raised to those above. The table gives
 the runs of the last ``make attempts`` on the landed tree (schematic blocks,
 no drawn core).
 
-.. include:: class_c_attempts.rst
+.. include:: class_c_attempts/5x.rst
+
+.. include:: class_c_attempts/7x.rst
+
+.. include:: class_c_attempts/coupling.rst
 
 2.3 Reading of the attempts
 ---------------------------

@@ -172,7 +172,7 @@ make            # macro at tt: frequency, amplitude, power
 make check      # extractor and rule tests, the layout, then signoff run on each configuration
 make layout     # build/layout/vco_core.gds from layout/vco_core.tcl
 make halving    # function and balance benches at 3 ps and at 1.5 ps
-make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts.rst
+make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts
 make crossings  # each block's shortest bench at the crossings, into doc/crossings_record.txt
 ```
 
