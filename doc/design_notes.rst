@@ -149,25 +149,25 @@ reads:
      - I1/I0
      - DC a side (mA)
    * - tt
-     - 250.0
-     - 208.7
-     - 0.986
-     - 2.03
+     - 248.6
+     - 203.6
+     - 0.998
+     - 2.11
    * - ss_hot
-     - 281.4
-     - 240.7
-     - 1.053
-     - 1.87
+     - 273.9
+     - 236.9
+     - 1.066
+     - 1.92
    * - ss_cold
-     - 243.1
-     - 205.4
-     - 1.020
-     - 1.98
+     - 239.1
+     - 201.0
+     - 1.030
+     - 2.05
    * - ff_cold
-     - 251.3
-     - 205.9
-     - 0.952
-     - 2.22
+     - 246.1
+     - 204.3
+     - 0.969
+     - 2.31
 
 The pair runs class AB. VC rests above threshold, and each current pulse has
 a deep dent at its centre, where the drain sits near 0 V in triode while the
@@ -253,7 +253,7 @@ swing, which the 1.5 V limits do not allow at 1.32 V.
 No attempt meets every row, so the pair of section 3.3 is kept and the macro
 runs class AB on its fixed dual gate bias. The own row class_c_conduction
 stays in the pending list as out of reach, with the kept design's worst
-figure of 281.4 deg (ss_hot, extracted core) and these three records.
+figure of 273.9 deg (ss_hot, extracted core) and these three records.
 
 3. Corners, trim and start-up
 =============================
@@ -305,8 +305,8 @@ to 4 x 14 um a side with the coupling MIM at 320 fF (coupling ratio kept at
 17 fF a side that the wider fingers add. The effective gm, 2 (1/Rp + 2 C/tau)
 from the growth time constant tau of measure.tcl growth, rose from 7.5 to
 9.0 mS on the schematic (tau 1.87 to 1.23 ns, Rp 397 ohm from the pair-off AC
-peak), and reads 8.5 mS on the extracted core (tau 1.44 ns). t90 at ss_hot is
-21.2 ns on the extracted core, against 18.75 ns on the schematic.
+peak). On the extracted core, with the 140 ohm head resistor of section 5, it
+reads 8.7 mS (tau 1.37 ns at 2.255 GHz) and t90 at ss_hot is 18.8 ns.
 
 3.4 Balance search
 ------------------
@@ -321,8 +321,8 @@ tilts the in-deck imbalance by 0.1 to 0.3 points. At the 3 ps step the
 in-deck peak is a sample, about 0.06 points off the post script's refined
 peak. Together they sent ff_cold sample 8 to code 3 in a design run, at 0.20%
 where code 4 gave about 0.10%. Averaging the 12 cycle peaks made it worse
-(0.52%), because of the growth. The worst sample reads 0.209% (ff_cold,
-sample 2) against the row's 5%. One halving run (tt, samples 1 and 2, make
+(0.52%), because of the growth. The worst sample reads 0.155% (ff_cold,
+sample 9) against the row's 5%. One halving run (tt, samples 1 and 2, make
 halving) moved the figure by 0.003 points.
 
 3.5 Lowest frequency at ff_cold without wire loads
@@ -332,7 +332,7 @@ The wire-load estimates inside the core were dropped before the layout was
 drawn, and the wider pair's fixed-MIM trim was made without them. On the
 schematic coverage_low then read 2.5034 GHz at ff_cold, over the 2.50 GHz
 limit. The extracted core adds about 137 fF a side, and coverage_low reads
-2.4534 GHz at ff_cold while coverage_high reads 2.7253 GHz at ss_hot, a
+2.4531 GHz at ff_cold while coverage_high reads 2.7251 GHz at ss_hot, a
 margin of 1.9% and 2.1%, so the fixed MIM was left at 28.2 um.
 
 3.6 Noise estimate over a cycle
@@ -342,7 +342,7 @@ The first estimate took the pair's noise at its resting point, which does not
 describe a cycle. The noise bench now takes 16 phases of one steady cycle,
 biases a copy of each side's devices at that phase's gate and drain voltages,
 reads the drain noise at f0 from .noise, and averages the densities over the
-phases. The noise factor is 7.50 and the estimate -118.3 dBc/Hz at tt on the
+phases. The noise factor is 7.64 and the estimate -118.6 dBc/Hz at tt on the
 extracted core. 8 and 32 phases gave the same figure within 0.01 dB on the
 schematic. The average carries no weighting by the phase's sensitivity to
 noise, so it remains an estimate.
@@ -365,7 +365,7 @@ bank switch by probing their nets by schematic name, and these names do not
 exist in the extracted core, so the bench failed there. The core bench finds
 every MOS device of the core by its nets in whatever netlist is run and holds
 each one to its peak drain-source and gate-drain (or gate-source) voltage. The
-worst is a bank switch's gate to its inner plate at 1.417 V (ss_cold at
+worst is the LSB switch's gate to its inner plate at 1.438 V (ss_cold at
 1.32 V).
 
 4. Drawn core

@@ -271,7 +271,7 @@ dropped when class C was shown out of reach, so both stand as dropped.
      - The startup bench prints gate settling, the growth time constant and
        the final approach. The pair was widened to 4 x 14 um a side and the
        gate resistor halved, for an effective gm of 9.0 mS at ss_hot,
-       code 15.
+       code 15 on the schematic and 8.7 mS on the extracted core.
      - startup bench at every corner on the extracted core.
    * - R25
      - The 8-tap string pairs tap k with tap 7 - k, so no code is neutral.

@@ -80,31 +80,33 @@ layout; the netlist of every run (cells.spice in its run folder) holds the
 extracted vco_core. The buffer, bias, divider and tank rows run their blocks
 alone on the schematic.
 
-| Row                               | Limit             | Worst figure   | Corner            | Netlist        |
-|-----------------------------------|-------------------|----------------|-------------------|----------------|
-| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0001         | tt                | extracted core |
-| function (DIV8 ratio)             | 7.96 to 8.04      | 8.0002         | ff_cold           | extracted core |
-| function_extracted (vco_core.toml)| 7.96 to 8.04      | 8.0002         | ff_cold           | extracted core |
-| coverage_low                      | 2.50 GHz or less  | 2.4534 GHz     | ff_cold           | extracted core |
-| coverage_high                     | 2.67 GHz or more  | 2.7253 GHz     | ss_hot            | extracted core |
-| startup (t90)                     | 30 ns or less     | 21.18 ns       | ss_hot            | extracted core |
-| amplitude                         | 0.8 V or more     | 0.876 V        | ss_hot            | extracted core |
-| balance, 10 samples a corner      | 5% or less        | 0.209%         | ff_cold, sample 2 | extracted core |
-| pushing                           | 120 MHz/V or less | 25.95 MHz/V    | ff_cold           | extracted core |
-| power                             | 10 mW or less     | 6.10 mW        | tt                | extracted core |
-| buffer_startup                    | 30 ns or less     | 2.92 ns        | ss_cold           | schematic      |
-| buffer_stability                  | 60 deg or more    | 63.4 deg       | ff_cold           | schematic      |
-| rule_latchup (LU.b)               | 0                 | 0              | drawn core        | layout         |
-| rule_wide_spacing                 | 0                 | 0              | drawn core        | layout         |
-| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.3 dBc/Hz  | tt                | extracted core |
-| stress_vds (own)                  | 1.5 V or less     | 1.264 V        | ff_cold           | extracted core |
-| stress_vgd (own)                  | 1.5 V or less     | 1.334 V        | ff_cold           | extracted core |
-| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.366 V        | ss_hot at 1.32 V  | extracted core |
-| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.417 V        | ss_cold at 1.32 V | extracted core |
-| class_c_conduction (own)          | under 180 deg     | 281.4 deg, unmet | ss_hot          | extracted core |
-| tank_inductance (own)             | 3.96 to 4.04 nH   | 4.000 nH       | tt                | schematic      |
-| bias_headroom (own)               | 0.8 V or less     | 0.792 V        | ss_cold           | schematic      |
-| divider_toggle (own)              | 7.96 to 8.04      | 8.0000         | every corner      | schematic      |
+| Row                               | Limit             | Worst figure     | Corner            | Netlist        |
+|-----------------------------------|-------------------|------------------|-------------------|----------------|
+| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0001           | tt                | extracted core |
+| function (DIV8 ratio)             | 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
+| function_extracted (vco_core.toml)| 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
+| coverage_low                      | 2.50 GHz or less  | 2.4531 GHz       | ff_cold           | extracted core |
+| coverage_high                     | 2.67 GHz or more  | 2.7251 GHz       | ss_hot            | extracted core |
+| startup (t90)                     | 30 ns or less     | 18.82 ns         | ss_hot            | extracted core |
+| amplitude                         | 0.8 V or more     | 0.916 V          | ss_hot            | extracted core |
+| balance, 10 samples a corner      | 5% or less        | 0.155%           | ff_cold, sample 9 | extracted core |
+| pushing                           | 120 MHz/V or less | 24.03 MHz/V      | ff_cold           | extracted core |
+| power                             | 10 mW or less     | 6.27 mW          | tt                | extracted core |
+| buffer_startup                    | 30 ns or less     | 2.92 ns          | ss_cold           | schematic      |
+| buffer_stability                  | 60 deg or more    | 63.4 deg         | ff_cold           | schematic      |
+| rule_latchup (LU.b)               | 0                 | 0                | drawn core        | layout         |
+| rule_wide_spacing                 | 0                 | 0                | drawn core        | layout         |
+| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.6 dBc/Hz    | tt                | extracted core |
+| stress_vds (own)                  | 1.5 V or less     | 1.320 V          | ff_cold           | extracted core |
+| stress_vgd (own)                  | 1.5 V or less     | 1.354 V          | ff_cold           | extracted core |
+| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.416 V          | ss_hot at 1.32 V  | extracted core |
+| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.438 V          | ss_cold at 1.32 V | extracted core |
+| amplitude_fast_hot_low (own)      | 0.8 V or more     | 0.844 V          | ff, 1.08 V, 125 C | extracted core |
+| enable_restart (own)              | 30 ns or less     | 14.85 ns         | ss_cold           | extracted core |
+| class_c_conduction (own)          | under 180 deg     | 273.9 deg, unmet | ss_hot            | extracted core |
+| tank_inductance (own)             | 3.96 to 4.04 nH   | 4.000 nH         | tt                | schematic      |
+| bias_headroom (own)               | 0.8 V or less     | 0.792 V          | ss_cold           | schematic      |
+| divider_toggle (own)              | 7.96 to 8.04      | 8.0000           | every corner      | schematic      |
 
 The core configuration (signoff/vco_core.toml) passes the kit's DRC, LVS
 against the schematic of vco_core and its three child blocks, and
@@ -114,7 +116,9 @@ phases of one cycle, and the tank's Rp, not a periodic noise analysis. The
 stress rows hold every MOS device of the core, found by its nets. The trim,
 model, logic and flow rows are not measured yet and stand in signoff/pending,
 as do the three later planted faults and the transistor check of each code's
-tuning range.
+tuning range. `make crossings` found one more miss, the top of the bias
+string at 0.822 V at slow process, 1.08 V and -40 C with high rppd and low
+MIM, which stands in signoff/pending (VCO macro design notes, section 5).
 
 Two planted faults are caught. With the buffer's feedback resistor taken from
 the second inverter, buffer_startup reads 40 ns at every corner. With one
@@ -125,9 +129,9 @@ wide against the schematic's 56 um.
 
 The pair runs class AB on its fixed dual gate bias. The core bench finds the
 pair's devices in the simulated netlist and times each one's channel current
-above 1% of its own peak: 250.0 deg at tt, 281.4 deg at ss_hot, 243.1 deg at
-ss_cold and 251.3 deg at ff_cold on the extracted core, with I1/I0 of 0.95 to
-1.05 and 5% angles of 205 to 241 deg. Three class-C attempts, each with a
+above 1% of its own peak: 248.6 deg at tt, 273.9 deg at ss_hot, 239.1 deg at
+ss_cold and 246.1 deg at ff_cold on the extracted core, with I1/I0 of 0.97 to
+1.07 and 5% angles of 201 to 237 deg. Three class-C attempts, each with a
 start level and a hand-over to a class-C level taken from the replica diode,
 were run at five cases by `make attempts` (a 5x pair, a 7x pair, and a
 coupling ratio of 0.875 with a lower tap). The wide pairs reached 181 deg at
@@ -184,7 +188,42 @@ generators.
 
 ## 7. Run time
 
-RUNTIME_PLACEHOLDER
+The CPU time of each bench comes from the start and end times of each run's
+files in build/signoff/vco/spec of the `signoff run signoff/vco.toml` inside
+the whole CI run below, with every ngspice run on one thread and eight runs at
+a time on 8 cores. Every macro run simulates the extracted core.
+
+| Bench         | Runs | CPU time, min | Per run, s |
+|---------------|------|---------------|------------|
+| startup       | 5    | 10.1          | 121        |
+| balance       | 40   | 10.0          | 15         |
+| pushing       | 4    | 6.4           | 96         |
+| coverage      | 4    | 5.5           | 82         |
+| function      | 4    | 2.8           | 42         |
+| core          | 6    | 2.0           | 20         |
+| enable_toggle | 2    | 1.8           | 53         |
+| divider       | 4    | 1.2           | 18         |
+| noise         | 1    | 0.6           | 38         |
+| buffer        | 4    | 0.5           | 7          |
+| power         | 1    | 0.5           | 28         |
+| bias          | 4    | 0.2           | 4          |
+| rules, tank   | 2    | 0.0           | 0.3        |
+| Total         | 81   | 41.5          |            |
+
+signoff/vco_core.toml adds the function bench on the extracted core at four
+corners (2.1 CPU-min), and DRC, LVS and the layout fault in about 15 s. The
+extracted core makes a macro run 1.6 to 2.0 times slower than the schematic
+core: the core bench at tt took 14 s on the schematic and 25 s extracted, the
+function bench 20 s and 35 to 42 s, pushing 57 s and 96 to 110 s a run. The
+two-run balance search more than pays for it, from 31.4 CPU-min in the first
+cut to 10.0.
+
+The whole of `.ci/run` (extractor and rule tests, the layout, and
+`signoff run` on both configurations) in a clean clone with an empty HOME,
+measured with /usr/bin/time, took 7.4 min of wall time and 45.1 CPU-minutes
+on 8 cores (44.9 min user, 0.3 min system), on the machine where the first
+cut's CI took about 6 min. The run before it, on the same design but for the
+class-C row's out_of_reach key, took 6.9 min and 39.7 CPU-minutes.
 
 ## 8. Integration step
 
