@@ -7,18 +7,18 @@
 # between a tank node and ground whose gate is not grounded; extraction may
 # name its drain and source either way round, and PSP gives ids with its
 # conducting sign whichever way they are named. The channel currents (the
-# PSP instance's ids, not the
-# drain terminal current, which carries the capacitive current) are summed a
-# side and handed to tools/measure.tcl conduction with the drains, which
-# give the cycles. Every kit MOS device of the core is held to its peak
-# drain-source and gate-drain (or gate-source) voltage.
+# PSP instance's ids, not the drain terminal current, which carries the
+# capacitive current) are summed a side and handed to tools/measure.tcl
+# conduction with the drains, which give the cycles. Every kit MOS device of
+# the core is held to its peak drain-source and gate-drain (or gate-source)
+# voltage.
 
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
-    puts stderr "conduction.tcl: $message"
+    puts stderr "core.tcl: $message"
     exit 1
 }
 

@@ -863,9 +863,9 @@ proc harmonics {times values start end frequency} {
 # Each current column is the channel current of one pair device, positive
 # while it conducts. Cycles come from the drains' difference, because a
 # current pulse with a triode dent falls to nothing in its middle and can
-# cross any level of its own twice a cycle. The angle is the share of each whole cycle in which a device's current lies
-# above 1% (5%) of its own peak, and the worst device is the one that
-# conducts longest (lowest I1/I0).
+# cross any level of its own twice a cycle. The angle is the share of each
+# whole cycle in which a device's current lies above 1% (5%) of its own
+# peak. The worst angle is the longer one, and the worst I1/I0 the lower.
 proc measure_conduction {positional options} {
     if {[llength $positional] != 1} {
         usage_fail "conduction takes one FILE"
