@@ -195,35 +195,35 @@ a time on 8 cores. Every macro run simulates the extracted core.
 
 | Bench         | Runs | CPU time, min | Per run, s |
 |---------------|------|---------------|------------|
-| startup       | 5    | 10.1          | 121        |
-| balance       | 40   | 10.0          | 15         |
-| pushing       | 4    | 6.4           | 96         |
-| coverage      | 4    | 5.5           | 82         |
-| function      | 4    | 2.8           | 42         |
+| startup       | 5    | 9.5           | 114        |
+| balance       | 40   | 9.3           | 14         |
+| pushing       | 4    | 6.5           | 98         |
+| coverage      | 4    | 4.0           | 60         |
+| function      | 4    | 2.3           | 34         |
 | core          | 6    | 2.0           | 20         |
-| enable_toggle | 2    | 1.8           | 53         |
-| divider       | 4    | 1.2           | 18         |
-| noise         | 1    | 0.6           | 38         |
-| buffer        | 4    | 0.5           | 7          |
-| power         | 1    | 0.5           | 28         |
-| bias          | 4    | 0.2           | 4          |
+| enable_toggle | 2    | 1.8           | 54         |
+| divider       | 4    | 1.0           | 16         |
+| noise         | 1    | 0.7           | 40         |
+| power         | 1    | 0.6           | 34         |
+| buffer        | 4    | 0.5           | 8          |
+| bias          | 4    | 0.2           | 3          |
 | rules, tank   | 2    | 0.0           | 0.3        |
-| Total         | 81   | 41.5          |            |
+| Total         | 81   | 38.5          |            |
 
 signoff/vco_core.toml adds the function bench on the extracted core at four
-corners (2.1 CPU-min), and DRC, LVS and the layout fault in about 15 s. The
+corners (1.9 CPU-min), and DRC, LVS and the layout fault in about 10 s. The
 extracted core makes a macro run 1.6 to 2.0 times slower than the schematic
 core: the core bench at tt took 14 s on the schematic and 25 s extracted, the
-function bench 20 s and 35 to 42 s, pushing 57 s and 96 to 110 s a run. The
+function bench 20 s and 34 to 42 s, pushing 57 s and 96 to 110 s a run. The
 two-run balance search more than pays for it, from 31.4 CPU-min in the first
-cut to 10.0.
+cut to 9.3.
 
 The whole of `.ci/run` (extractor and rule tests, the layout, and
 `signoff run` on both configurations) in a clean clone with an empty HOME,
-measured with /usr/bin/time, took 7.4 min of wall time and 45.1 CPU-minutes
-on 8 cores (44.9 min user, 0.3 min system), on the machine where the first
-cut's CI took about 6 min. The run before it, on the same design but for the
-class-C row's out_of_reach key, took 6.9 min and 39.7 CPU-minutes.
+measured with /usr/bin/time, took 6.9 min of wall time and 41.8 CPU-minutes
+on 8 cores (41.5 min user, 0.3 min system), on the machine where the first
+cut's CI took about 6 min. Two earlier runs of the same design on this
+machine took 6.9 min and 39.7 CPU-minutes, and 7.4 min and 45.1 CPU-minutes.
 
 ## 8. Integration step
 
