@@ -271,6 +271,14 @@ proc read_record {path} {
     return [dict create path $path names $names data $data rows $rows]
 }
 
+# The record of a subcommand that takes exactly one file.
+proc single_record {command positional} {
+    if {[llength $positional] != 1} {
+        usage_fail "$command takes one FILE"
+    }
+    read_record [lindex $positional 0]
+}
+
 # Either spelling finds the column, outp or v(outp).
 proc column {record name} {
     set names [dict get $record names]
@@ -486,10 +494,7 @@ proc tank_frequency {record options} {
 # ------------------------------------------------------------------------------
 
 proc measure_tone {positional options} {
-    if {[llength $positional] != 1} {
-        usage_fail "tone takes one FILE"
-    }
-    set record [read_record [lindex $positional 0]]
+    set record [single_record tone $positional]
     set path   [dict get $record path]
     set times  [lindex [dict get $record data] 0]
     set p      [column $record [dict get $options -p]]
@@ -536,10 +541,7 @@ proc measure_tone {positional options} {
 # The tank is timed over the same span as the DIV8 periods, so a drift of
 # the tank across the record does not show up in the ratio.
 proc measure_divide {positional options} {
-    if {[llength $positional] != 1} {
-        usage_fail "divide takes one FILE"
-    }
-    set record [read_record [lindex $positional 0]]
+    set record [single_record divide $positional]
     set path   [dict get $record path]
     set times  [lindex [dict get $record data] 0]
     set div    [column $record [dict get $options -div]]
@@ -606,14 +608,11 @@ proc envelope {times diff crossings} {
 # Final amplitude over the last whole cycles and the 90% time of the envelope,
 # shared by the startup and growth figures.
 proc startup_analysis {positional options command} {
-    if {[llength $positional] != 1} {
-        usage_fail "$command takes one FILE"
-    }
     set enable [dict get $options -enable]
     if {$enable eq ""} {
         usage_fail "$command needs -enable T"
     }
-    set record [read_record [lindex $positional 0]]
+    set record [single_record $command $positional]
     set path   [dict get $record path]
     set times  [lindex [dict get $record data] 0]
     set diff   [difference $record $options]
@@ -867,10 +866,7 @@ proc harmonics {times values start end frequency} {
 # whole cycle in which a device's current lies above 1% (5%) of its own
 # peak. The worst angle is the longer one, and the worst I1/I0 the lower.
 proc measure_conduction {positional options} {
-    if {[llength $positional] != 1} {
-        usage_fail "conduction takes one FILE"
-    }
-    set record [read_record [lindex $positional 0]]
+    set record [single_record conduction $positional]
     set path   [dict get $record path]
     set times  [lindex [dict get $record data] 0]
     set name_a [dict get $options -a]
