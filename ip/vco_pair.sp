@@ -9,7 +9,7 @@
 .subckt vco_pair outp outn vc1 vc2 vss
 
 * M1 (drain outp, gate from outn), 4 x 14 um
-xm1a  outp  gp  vss  vss  sg13_lv_nmos  w=14u l=0.13u ng=4   ; 8.3 mS effective gm at ss_hot after enable
+xm1a  outp  gp  vss  vss  sg13_lv_nmos  w=14u l=0.13u ng=4   ; 8.7 mS effective gm at ss_hot, code 15, extracted (8.3 needed)
 xm1b  outp  gp  vss  vss  sg13_lv_nmos  w=14u l=0.13u ng=4
 xm1c  outp  gp  vss  vss  sg13_lv_nmos  w=14u l=0.13u ng=4
 xm1d  outp  gp  vss  vss  sg13_lv_nmos  w=14u l=0.13u ng=4
