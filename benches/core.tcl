@@ -40,109 +40,24 @@ set cycles     16
 set mos_models {sg13_lv_nmos sg13_lv_pmos}
 
 # ------------------------------------------------------------------------------
-# SPICE reading
-# ------------------------------------------------------------------------------
-
-# Logical lines, lower case, with comments and continuations folded.
-proc spice_lines {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path cannot be read ($channel)"
-    }
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text "\n"] {
-        set line [string tolower [string trim [regsub {[;$].*$} $line ""]]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Subcircuits as name -> {ports {...} instances {{name nodes model} ...}}.
-# Only X instances matter here: the pair devices are kit subcircuits.
-proc read_subcircuits {path} {
-    set subcircuits {}
-    set current {}
-    foreach line [spice_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                set current [lindex $words 1]
-                set ports [lmap word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} continue
-                    set word
-                }]
-                dict set subcircuits $current [dict create ports $ports instances {}]
-            }
-            .ends {
-                set current {}
-            }
-            x* {
-                if {$current eq ""} continue
-                set nodes [lmap word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} break
-                    set word
-                }]
-                set model [lindex $nodes end]
-                set nodes [lrange $nodes 0 end-1]
-                dict with subcircuits $current {
-                    lappend instances [list [lindex $words 0] $nodes $model]
-                }
-            }
-        }
-    }
-    return $subcircuits
-}
-
-# ------------------------------------------------------------------------------
 # Deck body: the harness with its block includes resolved
 # ------------------------------------------------------------------------------
 
-# The configuration's netlist carries the listed cells (extracted where a
-# layout exists). A harness include is kept only for subcircuits that the
-# netlist lacks, as signoff does for a plain deck.
-set known [read_subcircuits $netlist]
-set body {}
-set harness_folder [file dirname $harness]
-if {[catch {open $harness r} channel]} {
-    fail "$harness cannot be read ($channel)"
+source [file join $root benches harness.tcl]
+if {[catch {harness_body $harness $netlist} resolved]} {
+    fail $resolved
 }
-set harness_text [read $channel]
-close $channel
-foreach line [split $harness_text "\n"] {
-    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> included]} {
-        set path [file normalize [file join $harness_folder $included]]
-        set defined [read_subcircuits $path]
-        set missing [lmap name [dict keys $defined] {
-            if {[dict exists $known $name]} continue
-            set name
-        }]
-        if {[llength $missing] == 0} {
-            continue
-        }
-        if {[llength $missing] != [dict size $defined]} {
-            fail "$path defines [dict keys $defined], of which the netlist already has some"
-        }
-        set known [dict merge $known $defined]
-        lappend body ".include $path"
-    } else {
-        lappend body $line
-    }
-}
+lassign $resolved body known
 
 # ------------------------------------------------------------------------------
 # Pair devices by their nets
 # ------------------------------------------------------------------------------
 
 set top {}
-foreach line [spice_lines $harness] {
+if {[catch {spice_lines $harness} harness_lines]} {
+    fail $harness_lines
+}
+foreach line $harness_lines {
     set words [regexp -all -inline {\S+} $line]
     if {[lindex $words end] eq "vco_macro"} {
         set top [list [lindex $words 0] [lrange $words 1 end-1]]
@@ -275,7 +190,7 @@ puts $channel "vco_macro conduction bench"
 puts $channel ".include $header"
 puts $channel ".include $netlist"
 puts $channel ".param $parameters"
-puts $channel [join $body "\n"]
+puts $channel $body
 puts $channel ".save v([lindex $tank 0]) v([lindex $tank 1])"
 foreach path [concat $side_a $side_b] {
     puts $channel ".save @n.$path.nsg13_lv_nmos\[ids\]"

@@ -12,7 +12,7 @@ vco_macro pushing bench
 
 .save v(xdut.outp) v(xdut.outn)
 
-.tran 3p 20n 0 3p
+.tran 3p 12n 0 3p
 
 .control
 set num_threads=1

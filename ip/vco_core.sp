@@ -10,8 +10,9 @@ xvar   outp  outn  vtune  vvar  vss                   vco_varactor
 xbank  outp  outn  b0  b1  b2  b3  vvar  vss          vco_capbank
 
 * fixed tank capacitance, the rest of 1.87 pF per side at 2.59 GHz
-* Lowered by 17 fF a side for the wider pair fingers, which keeps the band.
-xcfp   outp  vss  cap_cmim  w=28.2u l=28.2u           ; 1.20 pF
-xcfn   outn  vss  cap_cmim  w=28.2u l=28.2u
+* Lowered for the wider pair fingers and again for the larger varactors,
+* which keeps the centre of the band.
+xcfp   outp  vss  cap_cmim  w=27.5u l=27.5u           ; 1.14 pF
+xcfn   outn  vss  cap_cmim  w=27.5u l=27.5u
 
 .ends vco_core

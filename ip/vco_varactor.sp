@@ -8,12 +8,15 @@
 .subckt vco_varactor outp outn vtune vvar vss
 
 * varactors, gate on the tank side
-xmv1  vtune  gvp  vtune  vss  sg13_lv_nmos  w=5.6u l=1u ng=5  ; Cox about 45 fF
-xmv2  vtune  gvn  vtune  vss  sg13_lv_nmos  w=5.6u l=1u ng=5
+* Sized for a fine range per code of the code step plus the 20 MHz overlap
+* with margin. At 5.6 um the large-signal range was 39 fF a side, less than
+* one 44 fF bank unit, and adjacent codes did not overlap.
+xmv1  vtune  gvp  vtune  vss  sg13_lv_nmos  w=18u l=1u ng=5  ; Cox about 145 fF
+xmv2  vtune  gvn  vtune  vss  sg13_lv_nmos  w=18u l=1u ng=5
 
-* coupling, about 4 x the varactor's largest capacitance
-xcv1  outp  gvp  cap_cmim  w=12.7u l=12.7u                    ; 242 fF
-xcv2  outn  gvn  cap_cmim  w=12.7u l=12.7u
+* coupling, about 5 x the varactor's largest capacitance
+xcv1  outp  gvp  cap_cmim  w=22.7u l=22.7u                    ; 775 fF
+xcv2  outn  gvn  cap_cmim  w=22.7u l=22.7u
 
 * gate bias from VVAR, DC only
 xrv1  vvar  gvp  vss  rppd  w=0.5u l=40u b=0                  ; 21 kohm

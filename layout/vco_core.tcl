@@ -15,10 +15,10 @@ set pair_instances  4        ;# instances on each side
 set pair_cap        14.6
 set pair_res_l      5.5
 
-set var_w           5.6
+set var_w           18.0
 set var_l           1.0
 set var_fingers     5
-set var_cap         12.7
+set var_cap         22.7
 set var_res_l       40.0
 
 set unit_cap        5.9
@@ -30,7 +30,7 @@ set bias_res_l      40.0
 set inv_w           0.5
 set inv_l           0.13
 
-set fixed_cap       28.2
+set fixed_cap       27.5
 
 set res_w           0.5
 
@@ -372,6 +372,7 @@ set var_pitch    [expr {$var_l + 0.38}]
 set var_width    [expr {0.3 + $var_fingers * $var_pitch}]
 set var_cap_half [expr {[cap_side $var_cap] / 2.0}]
 set var_x        [expr {$tank_x + $cap_offset}]
+set var_cap_x    [expr {max($var_x, $var_cap_half + 2.5)}]   ;# clear of the bit lines on the axis
 set var_length   [res_length $var_res_l]
 
 # tuning line: source/drain bar, then up the axis to the top edge
@@ -397,7 +398,7 @@ foreach side {-1 1} {
     # gate straight up into the coupling MIM's bottom plate
     rect m1 [expr {$centre - 0.15}] [expr {$var_base + $var_finger_w + 0.32}] [expr {$centre + 0.15}] [expr {$gv_y + 0.24}]
     stack $centre $gv_y 1 5
-    place $var_cap_cell [expr {$centre - $var_cap_half}] $var_cap_base
+    place $var_cap_cell [expr {$side * $var_cap_x - $var_cap_half}] $var_cap_base
     rect m5 [expr {$centre - 0.5}] [expr {$gv_y - 0.3}] [expr {$centre + 0.5}] [expr {$var_cap_base + 0.1}]
     centred via6 [expr {$side * $tank_x}] [expr {$var_cap_base + $var_cap_half}] [expr {$tank_width - 0.2}] [expr {$var_cap - 1.0}]
 
