@@ -4,10 +4,12 @@
 
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+comma   := ,
+space   := $(empty) $(empty)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all typical check test signoff halving layout layout_png attempts crossings clean
+.PHONY: all typical check test signoff halving layout layout_png attempts crossings trim datasheet routed_png clean
 
 all: typical
 
@@ -114,6 +116,45 @@ crossings: layout
 	    -j 4 --out build/crossings/modes > build/crossings/modes.log 2>&1; \
 	    echo "exit $$?" >> build/crossings/modes.log
 	$(TCLSH) benches/crossings/record.tcl build/crossings $(CROSSING_CORNERS) modes > doc/crossings_record.txt
+
+# ------------------------------------------------------------------------------
+# Trim table
+# ------------------------------------------------------------------------------
+
+# The trim bench at each corner fits the model, runs band_trim on it and
+# confirms the picked code on the macro. Its fitted cards go to model/corners,
+# where the logic bench reads them, and the table to doc/trim_table.rst.
+TRIM_CORNERS := tt ss_hot ss_cold ff_cold
+
+trim: layout
+	rm -rf build/trim
+	-$(SIGNOFF) sim signoff/vco.toml trim --corner $(subst $(space),$(comma),$(TRIM_CORNERS)) -j 4 --out build/trim
+	$(TCLSH) tools/trim_table.tcl build/trim/spec/trim model/corners doc/trim_table.rst $(TRIM_CORNERS)
+
+# ------------------------------------------------------------------------------
+# Datasheet figures
+# ------------------------------------------------------------------------------
+
+ROUTED_GDS := build/flow/results/ihp-sg13g2/band_trim/base/6_final.gds
+
+# PNG of the routed band_trim, from a fresh run of the flow bench
+routed_png:
+	$(TCLSH) benches/flow.tcl
+	klayout -zz -rd gds=$(ROUTED_GDS) -rd png=doc/band_trim_routed.png -r flow/snapshot.py
+
+# The figures and the results table come from the run folders of the last
+# `signoff run signoff/vco.toml` (make check). KLayout draws them under -z, where Qt has a
+# font database (the offscreen platform needs no display).
+PLOT_RUN  ?= build/signoff/vco/spec
+PLOT_NAME ?= the last signoff run
+
+datasheet:
+	$(TCLSH) tools/results_table.tcl $(PLOT_RUN)/values.csv "$(PLOT_NAME)" \
+	    signoff/vco.limits.toml signoff/vco.toml > doc/results_table.rst
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -rd out=doc \
+	    -rd model=$(PLOT_RUN)/model/tt \
+	    -rd startup=$(PLOT_RUN)/startup/ss_hot \
+	    -rd balance=$(PLOT_RUN)/balance -r tools/plots.py
 
 clean:
 	rm -rf build

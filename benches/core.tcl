@@ -232,13 +232,16 @@ close $channel
 
 cd $folder
 file delete -force conduction.dat
-if {[catch {exec ngspice -b $deck >& conduction.log} message]} {
+if {[catch {exec ngspice -b $deck > conduction.log 2> conduction.err} message]} {
     fail "ngspice failed ($message), see [file join $folder conduction.log]"
 }
 set channel [open conduction.log r]
 set log [read $channel]
 close $channel
-if {[regexp -nocase -line {^.*(error|no such vector|not found).*$} $log line]} {
+set channel [open conduction.err r]
+set messages [read $channel]
+close $channel
+if {[regexp -nocase -line {^.*(error|no such vector|not found).*$} "$log\n$messages" line]} {
     fail "ngspice reported: [string trim $line]"
 }
 

@@ -48,18 +48,15 @@ set model_from  2n
 proc run_deck {name text} {
     set deck [file join $::folder $name.sp]
     set log  [file join $::folder $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $name ($message), see $log"
+    set err  [file join $::folder $name.err]
+    model_fit::write_text $deck $text
+    if {[catch {exec ngspice -b $deck > $log 2> $err} message]} {
+        fail "ngspice failed on $name ($message), see $log and $err"
     }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [model_fit::read_text $log]
     if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
-            $output line]} {
-        fail "ngspice reported on $name: [string trim $line], see $log"
+            "$output\n[model_fit::read_text $err]" line]} {
+        fail "ngspice reported on $name: [string trim $line], see $log and $err"
     }
     return $output
 }
@@ -120,9 +117,12 @@ for {set code 0} {$code < 16} {incr code} {
         "wrdata [file join $folder model_code_$code.dat] ghz" \
         "destroy"
 }
+# The transient starts from its initial conditions: from the operating
+# point the phase integrators ring under the trapezoidal rule, and at some
+# corners the step fell to a few fs.
 lappend lines {*}[lmap bit {0 0 0 1} k {0 1 2 3} {string cat "alter vb$k dc = " [expr {$bit * $vdd}]}] \
     "alter vtn dc = $vtune_agree" \
-    "tran 3p $model_stop 0 3p" \
+    "tran 3p $model_stop 0 3p uic" \
     "let ghz = v(freq)" \
     "wrdata [file join $folder model_tran.dat] outp outn div8 ghz" \
     ".endc" \

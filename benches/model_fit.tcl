@@ -63,14 +63,18 @@ proc model_fit::write_text {path text} {
 proc model_fit::ngspice {folder name text} {
     set deck [file join $folder $name.sp]
     set log  [file join $folder $name.log]
+    set err  [file join $folder $name.err]
     write_text $deck $text
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        fail "ngspice failed on $name ($message), see $log"
+
+    # Standard error goes to a file of its own, because its notes would
+    # otherwise land in the middle of the echoed lines.
+    if {[catch {exec ngspice -b $deck > $log 2> $err} message]} {
+        fail "ngspice failed on $name ($message), see $log and $err"
     }
     set output [read_text $log]
     if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
-            $output line]} {
-        fail "ngspice reported on $name: [string trim $line], see $log"
+            "$output\n[read_text $err]" line]} {
+        fail "ngspice reported on $name: [string trim $line], see $log and $err"
     }
     return $output
 }

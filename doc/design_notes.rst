@@ -406,9 +406,11 @@ ff_cold. The crossings are slow process at 1.32 V and -40 C; fast process at
 1.08 V and 125 C; and rppd at one extreme with MIM at the other against each
 process (low rppd with high MIM at tt and ff_cold, high rppd with low MIM at
 tt and ss_cold). Every figure and row verdict is in the crossings record in
-doc/, and the figures below come from its last run, on the extracted core.
+doc/. The figures in the list come from the runs made when the core was
+drawn, and those of the last paragraph from the last run, after the changes
+of section 6. All are on the extracted core.
 
-The first run found three misses, and two were mended:
+The first run found three misses, and all three were mended:
 
 * At fast process, 1.08 V and 125 C the amplitude read 0.793 V against the
   0.8 V of the amplitude row. Fast devices draw the most current through the
@@ -426,11 +428,183 @@ The first run found three misses, and two were mended:
   6.7 ns at ff_cold. The case is kept as the own row enable_restart at ss_hot
   and ss_cold.
 * At slow process, 1.08 V and -40 C with high rppd and low MIM the top of the
-  bias string reads 0.822 V against the 0.8 V of bias_headroom. It was not
-  mended, because the top of the string is the varactor bias and moving it
-  moves the tuning curves, and it stands in the pending list.
+  bias string read 0.822 V against the 0.8 V of bias_headroom. It was left
+  at first, because the top of the string is the varactor bias and moving it
+  moves the tuning curves, and was mended once the model bench could show
+  the curves (section 6.2). The last run of the crossings reads 0.789 V
+  there.
 
-Every other row held at every crossing. The DIV8 ratio lay within 7.9985 to
-8.0000 and the startup time within 12.6 to 14.9 ns. The code step from 0 to
-15 and back returned to within 0.05% of the code-0 frequency 12 ns after the
-step at all three corners.
+Every row held at every crossing in the last run. The DIV8 ratio lay within
+7.9998 to 8.0001 and the startup time within 13.0 to 16.3 ns, the amplitude
+at fast process, 1.08 V and 125 C read 0.873 V, and the restart after the EN
+toggle took 9.7 ns at tt, 15.6 ns at ss_cold and 7.0 ns at ff_cold. The code
+step from 0 to 15 and back returned to within 0.05% of the code-0 frequency
+12 ns after the step at tt and ss_cold, and within 0.11% at ff_cold, where
+the varactor gates, biased through 21 kohm, were still settling.
+
+6. Model, band trim and flow
+============================
+
+The failures below were met while the Verilog-A model, its fit, band_trim and
+its flow were built. Figures come from ``signoff sim`` runs of the named bench
+on the macro with the extracted core, one corner at a time, unless a run is
+named.
+
+6.1 Varactor range against the code step
+----------------------------------------
+
+The first model bench read an overlap of adjacent codes of -6.7 MHz at tt and
+-10.0 MHz at ss_hot against the 20 MHz of code_overlap, and the transistors
+agreed: code 15 spanned 19 MHz over VTUNE 0.1 to 1.1 V at tt against a code
+step of 24 MHz. The varactors' large-signal range was about 39 fF a side,
+less than one 44 fF bank unit, where the plan asked for 100 fF or more. The
+varactors went from 5.6 to 18 um and their coupling MIMs from 12.7 to 22.7 um,
+and the fixed MIMs from 28.2 to 27.5 um to hold the band. The spans are now
+63 to 111 MHz at tt and 53 to 92 MHz at ss_hot, and the least overlap reads
+32.5 MHz at ss_hot. In the layout the larger coupling MIMs first crossed the
+axis and LVS found outp and outn shorted; they now sit outside the bit lines
+on the axis, and the core is 97.8 x 237.8 um.
+
+6.2 Top of the bias string at the slow, cold crossing
+-----------------------------------------------------
+
+The crossing runs left the IREF node at 0.822 V at slow process, 1.08 V and
+-40 C with high rppd and low MIM, against the 0.8 V of bias_headroom. The
+370 ohm head resistor above the top tap was removed and the resistor above
+the replica went from 1.7 to 1.45 kohm, which lowers VC by 13 mV at tt. The
+node now reads 0.789 V at that crossing (crossings configuration, bias
+bench). With the lower VC, t90 at ss_hot rose from 19.1 to 20.3 ns, the
+amplitude there from 0.916 to 0.926 V, and the worst drain-source voltage at
+slow process on 1.32 V from 1.426 to 1.438 V.
+
+6.3 Phase with no DC solution
+-----------------------------
+
+The model's integrated phase has no operating point, so ngspice found the
+matrix singular, and its fallback left the divider phase at 3 cycles with
+DIV8 high at time zero. The model holds both phases at zero while the time
+is zero.
+
+6.4 Envelope at zero
+--------------------
+
+The envelope law dA/dt = (A/tau)(1 - (A/A_ss)^2) has a root at A = 0, and a
+seed term added a false negative root. The envelope is integrated as ln A,
+and with EN low it relaxes to the seed along a straight line in ln A.
+
+6.5 Operating point after a transient
+-------------------------------------
+
+In one ngspice session an operating point taken after a transient converged
+with a drain at 1.58 V and the tap at 0.24 V across the inductor, and the next
+drives returned one capacitance for VTUNE 0.6 to 1.1 V. Every drive of the fit
+now starts from a reset.
+
+6.6 Harmonic pull
+-----------------
+
+Groszkowski's formula gave a pull of 0.96% at tt, code 0, against 0.74% by
+harmonic balance, and the ratio moved with the code, so one scale left codes
+8 and 15 about 0.15% high. The fit drives the core once more a code with the
+third harmonic put back at the drains and finds the balanced third harmonic
+by linear extrapolation. Agreement at tt went from 0.156% to 0.046%. The
+drive's source resistance went from 5 to 0.2 ohm, because a third harmonic
+voltage built up at the drains and the linear capacitance drew about 20% of
+the measured third harmonic current.
+
+6.7 Varactor curve against the swing
+------------------------------------
+
+Fitted at code 0's amplitude alone (1.24 V), the model read 0.12 to 0.17%
+high at the ends of VTUNE for codes 8 and 15, which swing 1.02 V. A second set
+of varactor points at the full bank's swing, interpolated in amplitude,
+brought them within 0.06%. A quartic through the five points turned back near
+1.1 V, so a monotone cubic (Fritsch and Carlson) joins them.
+
+6.8 Settling of the driven core
+-------------------------------
+
+In the driven core the capacitance at 0.6 V drifts by about -0.02% of
+frequency a nanosecond while the varactor gates settle through their 21 kohm
+bias resistors. The drive is read over 3 cycles after 2 ns, which leaves an
+offset of about +0.01% against the transistor runs. It is not corrected.
+
+6.9 Co-simulation step
+----------------------
+
+d_cosim steps Icarus at every accepted analog point, so a search at a 20 ps
+ceiling took about 12 CPU-seconds. The search deck sets the model's bound to
+8 points a tank cycle (about 48 ps at 2.6 GHz, 64 points a DIV8 period); the
+window counts were the same at 20, 50, 100 and 200 ps. A transient ceiling
+tighter than the model's bound tripled the points and took about 20 Newton
+iterations a point, so the deck's ceiling stays at 100 ps. Started from the
+model's operating point, the phase integrators rang for 58 CPU-seconds, so
+the search starts from its initial conditions. With EN low the divider phase
+stands still and the trapezoidal steps crawled (302k points for 1 us), and
+vntol of 1 mV in the search deck brings it to about 20k points.
+
+6.10 Pick tolerance of the logic bench
+--------------------------------------
+
+Each of the two counts compared at the end of a search is known within one
+count, so their distances from the target are uncertain by up to two counts
+(16 MHz), which the residual budget of the plan assumes. The logic bench
+accepts either bracketing code when their distances differ by less than
+16 MHz. At tt they differ by 9.9 MHz.
+
+6.11 Planted bank fault
+-----------------------
+
+A bank MSB of 4 units written only into the schematic changed nothing that
+the macro benches see, because they run the extracted core. The planted
+fault changes the layout script's bank rows too and rebuilds the layout. On
+a copy of the project at ss_hot the overlap then reads -22.1 MHz.
+
+6.12 Flow
+---------
+
+The first reading of the final timing took each path group's name as one
+word, and the group of the bounded crossings ("path delay") was dropped
+without notice. Names may hold spaces now, and the flow bench fails on a line
+that it cannot read. The OpenSTA of this OpenROAD has no corner option for
+the worst slack, so the final timing is read with report_checks once for each
+of the slow and fast corners.
+
+6.13 Figures without a plotting package
+---------------------------------------
+
+Neither Python on the machine has matplotlib, and an SVG rasterised by
+ImageMagick lost its lines, colours and rotated text, so the figures are
+drawn with KLayout's Qt painter. Under klayout -zz the first text crashed
+KLayout in Qt's font database, so the plot script runs under -z with the
+offscreen platform.
+
+6.14 Run time
+-------------
+
+The model, trim, logic and flow benches add about 20 CPU-minutes to the
+whole run, with the model bench rerun at every corner under the planted bank
+fault. The coverage and pushing runs were cut from 20 to 12 ns, which moved
+their frequencies by at most 0.015% (the records of the last whole run read
+again over 5 to 12 ns).
+
+6.15 Notes on standard error
+----------------------------
+
+After the bias change the fit at tt failed with no bias line in its AC bench.
+ngspice's note on gmin stepping, written to standard error, had landed in the
+middle of the echoed line in the shared log. Every command bench now writes
+standard error to a file of its own and reads figures from standard output
+alone, and both are searched for errors.
+
+6.16 Model transient from its operating point
+---------------------------------------------
+
+After the bias change the model bench's short transient of the model ran for
+more than 10 minutes at ss_hot and ff_cold, with steps of a few fs (5.5
+million points for 12 ns at ss_hot), where tt and ss_cold took seconds. The
+model holds its phases at zero in the operating point and integrates them from
+the first time point, and under the trapezoidal rule that switch rings. The
+transient now starts from its initial conditions, as the search deck does
+(section 6.9), and takes 4013 points at ss_hot. The model's frequency output
+and the transient's whole cycles agree there to 1 kHz.

@@ -16,7 +16,7 @@ was changed to the fix before any circuit was drawn. No limit of the
 specification was eased.
 
 The table lists each case with its severity, the fix and the run that covers
-it. "Not built yet" marks a case whose part belongs to a later step.
+it.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +48,8 @@ it. "Not built yet" marks a case whose part belongs to a later step.
      - high
      - Zero-phase frequency with the inductor's Rs and the pull from a
        driven core bench, target 0.15%.
-     - not built yet (model step): model_agreement and trim_residual stay in
-       the pending list.
+     - model bench (model_agreement, codes 0, 8 and 15 at every corner on
+       the extracted core) and trim bench (trim_residual).
    * - R4
      - With the centre tap at VDD the off device sees more than 1.5 V
        between drain and source (1.70 V at tt, 1.85 V at ff_cold).
@@ -85,15 +85,17 @@ it. "Not built yet" marks a case whose part belongs to a later step.
      - medium
      - no_clock and out_of_range outputs, a fifth window for code 0 or 15,
        done always asserted.
-     - not built yet (logic step).
+     - logic bench cases div8_flat, div8_stops, above_band, below_band and
+       restart (logic_bench); logic_reset.
 
 2. Second review of the plan
 ============================
 
 A second reading of the plan against the specification found four more
 cases. R11 and R12 were each shown by one short run of the schematic. R9 was
-closed when the core was drawn. R10 belongs to the model step, which is not
-built yet, so it was not simulated and stands in the pending list.
+closed when the core was drawn. R10 was closed by the model bench, whose
+first run showed the case: the varactors tuned each code by less than the
+code step (VCO macro design notes, section 6.1).
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +125,8 @@ built yet, so it was not simulated and stands in the pending list.
      - Codes 0, 8 and 15 at VTUNE 0.1 and 1.1 V on transistors at every
        corner, with an own row holding each range 20 MHz above the largest
        adjacent code step.
-     - not built yet (model step), listed in the pending list.
+     - model bench: codes 0, 8 and 15 at VTUNE 0.1 and 1.1 V on the
+       extracted core at every corner, own row code_range_transistors.
    * - R11
      - The 1.5 V device limit was checked only at ff_cold. Slow devices on
        low rppd at 1.32 V draw the least current, drop the least across the

@@ -10,13 +10,13 @@
 * String
 * ------------------------------------------------------------------------------
 
-* head, top (VVAR) at 0.72 V, 0.79 V at ss_cold
-xrh    iref    tap8    vss  rppd  w=2u l=2.6u  b=0     ; 370 ohm down to tap 8
-
-* trim taps, 8 mV apart at 50 uA
+* trim taps, 8 mV apart at 50 uA, the top one (VVAR) at 0.69 V, 0.79 V at
+* ss_cold with high rppd
+* The string has no head resistor above the top tap, because the IREF node must
+* stay at or below 0.8 V at the slow, cold crossing of the supply range.
 * The step covers about three times the largest imbalance of the mismatch
 * run at the neutral code, at every corner, within three codes either way.
-xrt8   tap8    tap7    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
+xrt8   iref    tap7    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
 xrt7   tap7    tap6    vss  rppd  w=4u l=2.2u  b=0
 xrt6   tap6    tap5    vss  rppd  w=4u l=2.2u  b=0
 xrt5   tap5    tap4    vss  rppd  w=4u l=2.2u  b=0
@@ -25,12 +25,12 @@ xrt3   tap3    tap2    vss  rppd  w=4u l=2.2u  b=0
 xrt2   tap2    tap1    vss  rppd  w=4u l=2.2u  b=0
 xrt1   tap1    tap0    vss  rppd  w=4u l=2.2u  b=0
 
-* VC level, centre tap 4 at 0.671 V
+* VC level, centre tap 4 at 0.659 V
 * The string ends in a diode-connected replica of a pair finger, so that VC
 * follows the pair's threshold over process and temperature. A plain rppd
 * string moves VC against the threshold (low at ss, high at ff), which stops
 * the start-up at ss_cold and collapses the tap at ff_cold.
-xrl    tap0    foot    vss  rppd  w=1u l=6.3u  b=0     ; 1.7 kohm, sets VC above the replica
+xrl    tap0    foot    vss  rppd  w=1u l=5.35u b=0     ; 1.45 kohm, VC above the replica
 xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u ng=2   ; 0.55 V at 50 uA, tt
 
 * ------------------------------------------------------------------------------
@@ -106,8 +106,8 @@ xa21n  vc1_quad1 t2    vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
 xa21p  vc1_quad1 t2b   vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 
 * VC2, bit 0
-xb00n  tap8      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb00p  tap8      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb00n  iref      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
+xb00p  iref      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 xb01n  tap7      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
 xb01p  tap7      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
 xb02n  tap6      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5

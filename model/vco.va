@@ -23,19 +23,19 @@ electrical phase, count, envelope;
 // card.
 
 // inductor, differential
-parameter real l_diff       = 4.0e-9      from (0:inf);
-parameter real rs_diff      = 6.5         from [0:inf);
+parameter real l_diff       = 4.0e-9       from (0:inf);
+parameter real rs_diff      = 6.5          from [0:inf);
 
 // fixed capacitance and its supply slope
-parameter real vdd_ref      = 1.2         from (0:inf);
-parameter real c_fix        = 1.551e-12   from (0:inf);
-parameter real c_fix_vdd    = -12.2e-15;
+parameter real vdd_ref      = 1.2          from (0:inf);
+parameter real c_fix        = 1.559e-12    from (0:inf);
+parameter real c_fix_vdd    = -11e-15;
 
 // bank bits, each at a logic level
-parameter real c_bit0       = 44.2e-15    from [0:inf);
-parameter real c_bit1       = 88.9e-15    from [0:inf);
-parameter real c_bit2       = 177.0e-15   from [0:inf);
-parameter real c_bit3       = 349.0e-15   from [0:inf);
+parameter real c_bit0       = 43.82e-15    from [0:inf);
+parameter real c_bit1       = 88.27e-15    from [0:inf);
+parameter real c_bit2       = 175.9e-15    from [0:inf);
+parameter real c_bit3       = 345.7e-15    from [0:inf);
 
 // Varactor: change of capacitance from vtune_ref at five VTUNE nodes and
 // the amplitude a_ref, joined by monotone cubic (Fritsch-Carlson) segments.
@@ -48,52 +48,52 @@ parameter real vtune1       = 0.35;
 parameter real vtune2       = 0.6;
 parameter real vtune3       = 0.85;
 parameter real vtune4       = 1.1;
-parameter real c_var0       = 22.7e-15;
-parameter real c_var1       = 13.0e-15;
+parameter real c_var0       = 75.45e-15;
+parameter real c_var1       = 40.83e-15;
 parameter real c_var2       = 0.0;
-parameter real c_var3       = -11.6e-15;
-parameter real c_var4       = -15.9e-15;
+parameter real c_var3       = -35.42e-15;
+parameter real c_var4       = -47.54e-15;
 
 // the same nodes at a second, smaller amplitude a_var
-parameter real a_var        = 1.024       from (0:inf);
-parameter real c_var_low0   = 27.0e-15;
-parameter real c_var_low1   = 15.1e-15;
+parameter real a_var        = 1.057        from (0:inf);
+parameter real c_var_low0   = 88.01e-15;
+parameter real c_var_low1   = 47.11e-15;
 parameter real c_var_low2   = 0.0;
-parameter real c_var_low3   = -8.4e-15;
-parameter real c_var_low4   = -9.4e-15;
+parameter real c_var_low3   = -24.8e-15;
+parameter real c_var_low4   = -26.3e-15;
 
 // large-signal change of the capacitance with amplitude about a_ref
-parameter real a_ref        = 1.238       from (0:inf);
-parameter real c_amp        = -45.1e-15;
+parameter real a_ref        = 1.267        from (0:inf);
+parameter real c_amp        = -1.929e-15;
 
 // Harmonic pull 1/2 (g / (w C))^2, with g quadratic in the share of the
 // bank that is on
-parameter real g_harm       = 3.38e-3;
-parameter real g_harm_bank  = 1.14e-3;
-parameter real g_harm_bank2 = -1.14e-3;
+parameter real g_harm       = 3.212e-3;
+parameter real g_harm_bank  = 1.067e-3;
+parameter real g_harm_bank2 = -1.094e-3;
 
 // Device-side negative conductance at a_ref and its slopes. It balances the
 // inductor and bank loss at the steady amplitude.
-parameter real g_neg        = 2.54e-3     from (0:inf);
-parameter real g_neg_vtune  = -0.04e-3;
-parameter real g_neg_amp    = -6.82e-3    from (-inf:0);
-parameter real q_bank       = 39.6        from (0:inf);
+parameter real g_neg        = 2.555e-3     from (0:inf);
+parameter real g_neg_vtune  = -0.09295e-3;
+parameter real g_neg_amp    = -6.889e-3    from (-inf:0);
+parameter real q_bank       = 40.9         from (0:inf);
 
 // small-signal negative conductance, sets the growth
-parameter real g_small      = 11.3e-3     from (0:inf);
+parameter real g_small      = 10.91e-3     from (0:inf);
 
 // envelope after EN falls, seed and divider threshold
-parameter real tau_off      = 1.0e-9      from (0:inf);
-parameter real a_seed       = 1.0e-3      from (0:inf);
-parameter real a_clock      = 0.2         from (0:inf);
+parameter real tau_off      = 1.0e-9       from (0:inf);
+parameter real a_seed       = 1.0e-3       from (0:inf);
+parameter real a_clock      = 0.2          from (0:inf);
 
 // drains sit this far below VDD (head resistor drop)
-parameter real v_head       = 0.632;
+parameter real v_head       = 0.6131;
 
 // logic thresholds and output shaping
-parameter real v_logic      = 0.02        from (0:inf);
-parameter real div_edge     = 10.0        from (0:inf);
-parameter real cycle_steps  = 16.0        from (0:inf);
+parameter real v_logic      = 0.02         from (0:inf);
+parameter real div_edge     = 10.0         from (0:inf);
+parameter real cycle_steps  = 16.0         from (0:inf);
 
 // ------------------------------------------------------------------------------
 // Logic level, 0 to 1, about half the supply

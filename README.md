@@ -16,9 +16,11 @@ divide-by-8 feeds the band-trim search.
 
 The core (pair, varactors, bank and fixed MIM) is drawn in Magic by a Tcl
 script and every row of the macro runs on its extracted netlist, with the
-other blocks as schematic transistors. The pair runs class AB, not class C
-(section 4). The Verilog-A model, the band-trim logic and the datasheet are
-not built yet, and every row that they carry is on the pending list.
+other blocks as schematic transistors. A Verilog-A model, fitted at each
+corner from block benches of the extracted core, carries a SystemVerilog
+band-trim search that picks the bank code, and the extracted transistors
+confirm the pick. The pair runs class AB, not class C (section 4). The
+datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -30,25 +32,28 @@ not built yet, and every row that they carry is on the pending list.
                                    │   vco_inductor (4 nH, Q 10), tap ◄─ R_head ◄─ VDD
                               vco_buffer (p)                          vco_buffer (n)
                                    ├──► LOP                                ├──► LON
-                                   └──► vco_div8 ──► DIV8
+                                   └──► vco_div8 ──► DIV8 ──► band_trim ──► B[3:0]
 ```
 
 Each block is one hand-written SPICE subcircuit in ip/, and the core's layout
-is drawn by layout/vco_core.tcl.
+is drawn by layout/vco_core.tcl. band_trim is synthesisable SystemVerilog and
+goes through the kit's stock OpenROAD flow (flow/).
 
 | Block          | File                 | Contents                                                        |
 |----------------|----------------------|-----------------------------------------------------------------|
 | vco_pair       | ip/vco_pair.sp       | cross-coupled pair of four 14 um devices a side, 320 fF gate coupling, 3.0 kohm rppd gate resistors |
-| vco_varactor   | ip/vco_varactor.sp   | AC-coupled MOS varactors biased from VVAR                       |
+| vco_varactor   | ip/vco_varactor.sp   | 18 um AC-coupled MOS varactors biased from VVAR                 |
 | vco_capbank    | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
 | vco_core       | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the drawn block            |
 | vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss            |
-| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 4 pF |
+| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 2 pF |
 | vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and output inverter             |
 | tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold            |
 | tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter                    |
 | vco_div8       | ip/vco_div8.sp       | tspc_div2_fast and two tspc_div2                                |
 | vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling         |
+| band_trim      | rtl/band_trim.sv     | binary search of B[3:0] on DIV8 counts over 1 us                |
+| vco_model      | model/vco.va         | Verilog-A model: frequency, envelope, phase and DIV8            |
 
 ## 2. Pins
 
@@ -178,13 +183,18 @@ make layout     # build/layout/vco_core.gds from layout/vco_core.tcl
 make halving    # function and balance benches at 3 ps and at 1.5 ps
 make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts
 make crossings  # each block's shortest bench at the crossings, into doc/crossings_record.txt
+make trim       # band_trim on the model at each corner, into doc/trim_table.rst and model/corners
+make datasheet  # the datasheet's figures and results table from the last signoff run
+make routed_png # the routed band_trim, into doc/band_trim_routed.png
 ```
 
-`make check` needs ngspice, tclsh, patch, Magic, netgen, KLayout with its
-Python module, the IHP SG13G2 kit under PDK_ROOT and signoff. `.ci/run`
-installs what is missing from apt and runs it. `make attempts` and
-`make crossings` run outside CI, and their records are committed with their
-generators.
+`make check` needs ngspice (with its Icarus co-simulation library), tclsh,
+patch, Magic, netgen, KLayout with its Python module, OpenVAF, Icarus Verilog,
+Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, the IHP SG13G2
+kit under PDK_ROOT and signoff. `.ci/run` installs what is missing from apt,
+checks the rest and runs it. `make attempts`, `make crossings` and `make trim`
+run outside CI, and their records are committed with their generators. The
+logic bench reads the model cards that `make trim` writes into model/corners.
 
 ## 7. Run time
 
@@ -235,7 +245,10 @@ balance figure of tt samples 1 and 2 moved from 0.0152% to 0.0154% and from
 
 ## 9. Documents
 
-The VCO macro design review record holds the review of the plan, each failing
-case with its fix and the run that covers it. The VCO macro design notes hold
-the design failures met with cause and fix, and the three class-C attempts.
-The crossings record holds every figure of `make crossings`. All are in doc/.
+The datasheet (doc/datasheet.rst) describes the macro, its pins, operating
+conditions, results at every corner, start-up, trim procedure and trim table,
+model, layout and verification. The VCO macro design review record holds the
+review of the plan, each failing case with its fix and the run that covers
+it. The VCO macro design notes hold the design failures met with cause and
+fix, and the three class-C attempts. The crossings record holds every figure
+of `make crossings`. All are in doc/.
