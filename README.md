@@ -150,12 +150,14 @@ reach, with its three records in its out_of_reach key.
 
 layout/vco_core.tcl draws the core in Magic from the kit's device generators
 and writes build/layout/vco_core.gds, and layout/extblock.py adds the EXTBlock
-layer that Magic leaves off rppd. The core is 97.8 x 226 um and mirrored about
-the tank axis: the tank nodes run on two TopMetal2 lines to their ports on the
-top edge, with the fixed MIMs, the coupling MIMs, the pair as one ABBA row
-with a dummy at each end, the varactors, the 15 bank rows and the bias
-inverters below. The extracted core adds about 137 fF to each tank node, which
-lowers the tank by 4.45% at tt, code 0 (VCO macro design notes, section 4).
+layer that Magic leaves off rppd. The core is 97.8 x 237.8 um and mirrored
+about the tank axis: the tank nodes run on two TopMetal2 lines to their ports
+on the top edge, with the fixed MIMs, the pair's coupling MIMs, the pair as one
+ABBA row with a dummy at each end, the varactors with their coupling MIMs, the
+15 bank rows and the bias inverters below. When the core was first drawn, its
+extraction added about 137 fF to each tank node and lowered the tank by 4.45%
+at tt, code 0 (VCO macro design notes, section 4). The varactors were later
+enlarged for the code overlap (section 6.1 there).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
