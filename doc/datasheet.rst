@@ -2,9 +2,9 @@
 .. datasheet.rst   autoband-vco, trimmed 2.59 GHz LC VCO macro
 .. ------------------------------------------------------------------------------
 
-=========================================
+===========================================
 autoband-vco: trimmed 2.59 GHz LC VCO macro
-=========================================
+===========================================
 
 1. Description
 ==============
@@ -156,7 +156,8 @@ corners are those of section 9.
 .. include:: results_table.rst
 
 The pair's conduction angle (class_c_conduction) is the one row that is not
-met (section 10). The phase noise is a Leeson estimate from .noise, with the
+met (section 10). The whole CI run took 8.2 min of wall time and 43.4
+CPU-minutes on 8 cores. The phase noise is a Leeson estimate from .noise, with the
 pair's noise averaged over 16 phases of one cycle and the tank's Rp, and not a
 periodic noise analysis.
 
@@ -284,6 +285,16 @@ VTUNE with the transistor points at codes 0, 8 and 15 from the model bench at
 tt.
 
 .. image:: tuning_curves.png
+
+In the CI run recorded in the README, the model bench agrees with the macro's
+transistors within 0.091% (ss_cold) at codes 0, 8 and 15 and VTUNE 0.6 V,
+against the 0.3% of model_agreement. At the ends of VTUNE, which no row
+holds, it agrees within 0.27% (ff_cold, code 0, 1.1 V). Over all 16 codes the
+model spans 2.417 GHz or less to 2.752 GHz or more at every corner, and
+adjacent codes overlap by 31.2 MHz at least (ss_hot). On the transistors each
+of codes 0, 8 and 15 tunes over 51 to 126 MHz from VTUNE 0.1 to 1.1 V, at
+least 27.7 MHz more than the largest code step beside it (ss_hot, code 15),
+against the 20 MHz of the own row code_range_transistors.
 
 8. Layout
 =========

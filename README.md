@@ -82,35 +82,48 @@ macro figure comes from the macro with the extracted core and the other
 blocks as schematic transistors ("extracted core"). signoff's table marks
 these rows "on the schematic", because the blocks outside the core have no
 layout; the netlist of every run (cells.spice in its run folder) holds the
-extracted vco_core. The buffer, bias, divider and tank rows run their blocks
-alone on the schematic.
+extracted vco_core. The model rows compare the Verilog-A model, fitted at the
+corner from block benches of the extracted core, with the macro's
+transistors. The buffer, bias, divider and tank rows run their blocks alone
+on the schematic. The datasheet gives every row at every corner.
 
 | Row                               | Limit             | Worst figure     | Corner            | Netlist        |
 |-----------------------------------|-------------------|------------------|-------------------|----------------|
-| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0001           | tt                | extracted core |
+| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0000           | tt                | extracted core |
 | function (DIV8 ratio)             | 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
 | function_extracted (vco_core.toml)| 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
-| coverage_low                      | 2.50 GHz or less  | 2.4531 GHz       | ff_cold           | extracted core |
-| coverage_high                     | 2.67 GHz or more  | 2.7251 GHz       | ss_hot            | extracted core |
-| startup (t90)                     | 30 ns or less     | 18.82 ns         | ss_hot            | extracted core |
-| amplitude                         | 0.8 V or more     | 0.916 V          | ss_hot            | extracted core |
-| balance, 10 samples a corner      | 5% or less        | 0.155%           | ff_cold, sample 9 | extracted core |
-| pushing                           | 120 MHz/V or less | 24.03 MHz/V      | ff_cold           | extracted core |
-| power                             | 10 mW or less     | 6.27 mW          | tt                | extracted core |
+| coverage_low                      | 2.50 GHz or less  | 2.4170 GHz       | ff_cold           | extracted core |
+| coverage_high                     | 2.67 GHz or more  | 2.7510 GHz       | ss_hot            | extracted core |
+| startup (t90)                     | 30 ns or less     | 20.31 ns         | ss_hot            | extracted core |
+| amplitude                         | 0.8 V or more     | 0.926 V          | ss_hot            | extracted core |
+| balance, 10 samples a corner      | 5% or less        | 0.068%           | ff_cold, sample 3 | extracted core |
+| pushing                           | 120 MHz/V or less | 31.2 MHz/V       | ff_cold           | extracted core |
+| power                             | 10 mW or less     | 6.15 mW          | tt                | extracted core |
+| trim_residual                     | 35 MHz or less    | 11.07 MHz        | ss_cold           | model pick, extracted core |
+| model_agreement                   | 0.3% or less      | 0.091%           | ss_cold           | model and extracted core |
+| coverage_model_low                | 2.50 GHz or less  | 2.4169 GHz       | ff_cold           | model          |
+| coverage_model_high               | 2.67 GHz or more  | 2.7521 GHz       | ss_hot            | model          |
+| code_overlap                      | 20 MHz or more    | 31.2 MHz         | ss_hot            | model          |
 | buffer_startup                    | 30 ns or less     | 2.92 ns          | ss_cold           | schematic      |
 | buffer_stability                  | 60 deg or more    | 63.4 deg         | ff_cold           | schematic      |
+| logic_bench (failed checks)       | 0                 | 0                | model corners     | RTL on the model |
+| logic_reset (unknown outputs)     | 0                 | 0                |                   | RTL (Icarus)   |
+| flow_setup_slack                  | 0 ns or more      | 0.301 ns         | slow              | routed block   |
+| flow_hold_slack                   | 0 ns or more      | 0.072 ns         | fast              | routed block   |
+| flow_route (violations)           | 0                 | 0                |                   | routed block   |
 | rule_latchup (LU.b)               | 0                 | 0                | drawn core        | layout         |
 | rule_wide_spacing                 | 0                 | 0                | drawn core        | layout         |
-| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.6 dBc/Hz    | tt                | extracted core |
-| stress_vds (own)                  | 1.5 V or less     | 1.320 V          | ff_cold           | extracted core |
-| stress_vgd (own)                  | 1.5 V or less     | 1.354 V          | ff_cold           | extracted core |
-| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.416 V          | ss_hot at 1.32 V  | extracted core |
-| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.438 V          | ss_cold at 1.32 V | extracted core |
-| amplitude_fast_hot_low (own)      | 0.8 V or more     | 0.844 V          | ff, 1.08 V, 125 C | extracted core |
-| enable_restart (own)              | 30 ns or less     | 14.85 ns         | ss_cold           | extracted core |
-| class_c_conduction (own)          | under 180 deg     | 273.9 deg, unmet | ss_hot            | extracted core |
+| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.9 dBc/Hz    | tt                | extracted core |
+| stress_vds (own)                  | 1.5 V or less     | 1.348 V          | ff_cold           | extracted core |
+| stress_vgd (own)                  | 1.5 V or less     | 1.321 V          | ff_cold           | extracted core |
+| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.438 V          | ss_hot at 1.32 V  | extracted core |
+| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.411 V          | ss_cold at 1.32 V | extracted core |
+| amplitude_fast_hot_low (own)      | 0.8 V or more     | 0.873 V          | ff, 1.08 V, 125 C | extracted core |
+| enable_restart (own)              | 30 ns or less     | 15.62 ns         | ss_cold           | extracted core |
+| code_range_transistors (own)      | 20 MHz or more    | 27.7 MHz         | ss_hot            | extracted core and model |
+| class_c_conduction (own)          | under 180 deg     | 266.3 deg, unmet | ss_hot            | extracted core |
 | tank_inductance (own)             | 3.96 to 4.04 nH   | 4.000 nH         | tt                | schematic      |
-| bias_headroom (own)               | 0.8 V or less     | 0.792 V          | ss_cold           | schematic      |
+| bias_headroom (own)               | 0.8 V or less     | 0.764 V          | ss_cold           | schematic      |
 | divider_toggle (own)              | 7.96 to 8.04      | 8.0000           | every corner      | schematic      |
 
 The core configuration (signoff/vco_core.toml) passes the kit's DRC, LVS
@@ -118,25 +131,32 @@ against the schematic of vco_core and its three child blocks, and
 function_extracted at every corner, and ends in SIGNOFF PASS. The phase noise
 is a Leeson estimate from .noise, with the pair's noise averaged over 16
 phases of one cycle, and the tank's Rp, not a periodic noise analysis. The
-stress rows hold every MOS device of the core, found by its nets. The trim,
-model, logic and flow rows are not measured yet and stand in signoff/pending,
-as do the three later planted faults and the transistor check of each code's
-tuning range. `make crossings` found one more miss, the top of the bias
-string at 0.822 V at slow process, 1.08 V and -40 C with high rppd and low
-MIM, which stands in signoff/pending (VCO macro design notes, section 5).
+stress rows hold every MOS device of the core, found by its nets.
+signoff/vco.toml ends in SIGNOFF OPEN: every row is met but
+class_c_conduction, which stands in signoff/pending as out of reach
+(section 4). The pending list holds one more row, a finding in the kit's DRC
+deck (wide-line spacing checked with shielding), which tools/rules.py checks
+without.
 
-Two planted faults are caught. With the buffer's feedback resistor taken from
-the second inverter, buffer_startup reads 40 ns at every corner. With one
-pair finger left out of the layout script, LVS reports the outp device 42 um
-wide against the schematic's 56 um.
+The trim bench runs band_trim on the model at each corner and the macro at
+the code that it picks; the trim table (doc/trim_table.rst, from `make trim`)
+gives codes 7, 4, 4 and 10 at tt, ss_hot, ss_cold and ff_cold, 5.9 to
+11.1 MHz from 2.59 GHz on the extracted core. Four planted faults are caught.
+With the buffer's feedback resistor taken from the second inverter,
+buffer_startup reads 40 ns at every corner. With one pair finger left out of
+the layout script, LVS reports the outp device 42 um wide against the
+schematic's 56 um.
+With a bank MSB of 4 units in the schematic and the layout, code_overlap
+reads -24.6 MHz at ss_hot. With the search's comparison inverted, the logic
+bench counts 7 failures.
 
 ## 4. Operating class
 
 The pair runs class AB on its fixed dual gate bias. The core bench finds the
 pair's devices in the simulated netlist and times each one's channel current
-above 1% of its own peak: 248.6 deg at tt, 273.9 deg at ss_hot, 239.1 deg at
-ss_cold and 246.1 deg at ff_cold on the extracted core, with I1/I0 of 0.97 to
-1.07 and 5% angles of 201 to 237 deg. Three class-C attempts, each with a
+above 1% of its own peak: 243.9 deg at tt, 266.3 deg at ss_hot, 235.7 deg at
+ss_cold and 240.3 deg at ff_cold on the extracted core, with I1/I0 of 1.00 to
+1.09 and 5% angles of 198 to 232 deg (CI run of section 7). Three class-C attempts, each with a
 start level and a hand-over to a class-C level taken from the replica diode,
 were run at five cases by `make attempts` (a 5x pair, a 7x pair, and a
 coupling ratio of 0.875 with a lower tap). The wide pairs reached 181 deg at
@@ -203,39 +223,43 @@ logic bench reads the model cards that `make trim` writes into model/corners.
 The CPU time of each bench comes from the start and end times of each run's
 files in build/signoff/vco/spec of the `signoff run signoff/vco.toml` inside
 the whole CI run below, with every ngspice run on one thread and eight runs at
-a time on 8 cores. Every macro run simulates the extracted core.
+a time on 8 cores. Every macro run simulates the extracted core. The flow
+runs on two threads, and its own count of CPU time is given.
 
 | Bench         | Runs | CPU time, min | Per run, s |
 |---------------|------|---------------|------------|
-| startup       | 5    | 9.5           | 114        |
-| balance       | 40   | 9.3           | 14         |
-| pushing       | 4    | 6.5           | 98         |
-| coverage      | 4    | 4.0           | 60         |
-| function      | 4    | 2.3           | 34         |
-| core          | 6    | 2.0           | 20         |
-| enable_toggle | 2    | 1.8           | 54         |
-| divider       | 4    | 1.0           | 16         |
-| noise         | 1    | 0.7           | 40         |
-| power         | 1    | 0.6           | 34         |
-| buffer        | 4    | 0.5           | 8          |
+| balance       | 40   | 7.5           | 11         |
+| startup       | 5    | 6.6           | 79         |
+| model         | 4    | 5.2           | 78         |
+| pushing       | 4    | 2.8           | 42         |
+| trim          | 4    | 2.2           | 33         |
+| flow          | 1    | 2.1           | 126        |
+| coverage      | 4    | 1.8           | 27         |
+| core          | 6    | 1.7           | 17         |
+| function      | 4    | 1.5           | 22         |
+| enable_toggle | 2    | 1.4           | 41         |
+| divider       | 4    | 0.9           | 13         |
+| logic         | 1    | 0.6           | 37         |
+| noise         | 1    | 0.5           | 29         |
+| buffer        | 4    | 0.5           | 7          |
+| power         | 1    | 0.4           | 23         |
 | bias          | 4    | 0.2           | 3          |
-| rules, tank   | 2    | 0.0           | 0.3        |
-| Total         | 81   | 38.5          |            |
+| rules, tank, logic_reset | 3 | 0.0    | 0.3        |
+| Total         | 92   | 35.8          |            |
 
-signoff/vco_core.toml adds the function bench on the extracted core at four
-corners (1.9 CPU-min), and DRC, LVS and the layout fault in about 10 s. The
-extracted core makes a macro run 1.6 to 2.0 times slower than the schematic
-core: the core bench at tt took 14 s on the schematic and 25 s extracted, the
-function bench 20 s and 34 to 42 s, pushing 57 s and 96 to 110 s a run. The
-two-run balance search more than pays for it, from 31.4 CPU-min in the first
-cut to 9.3.
+The planted faults rerun their rows in copies of the project: bank_msb the
+model bench at four corners (4.7 CPU-min, with the layout rebuilt),
+search_inverted the logic bench (0.7) and buffer_feedback the buffer bench
+(0.4). signoff/vco_core.toml adds the function bench on the extracted core at
+four corners (1.5 CPU-min), and DRC, LVS and the layout fault in about 10 s.
+The coverage and pushing runs were cut from 20 to 12 ns in this step, which
+took them from 10.5 to 4.6 CPU-minutes.
 
 The whole of `.ci/run` (extractor and rule tests, the layout, and
 `signoff run` on both configurations) in a clean clone with an empty HOME,
-measured with /usr/bin/time, took 6.9 min of wall time and 41.8 CPU-minutes
-on 8 cores (41.5 min user, 0.3 min system), on the machine where the first
-cut's CI took about 6 min. Two earlier runs of the same design on this
-machine took 6.9 min and 39.7 CPU-minutes, and 7.4 min and 45.1 CPU-minutes.
+measured with /usr/bin/time, took 8.2 min of wall time and 43.4 CPU-minutes
+on 8 cores (42.3 min user, 1.1 min system), on the machine where the first
+cut's CI took about 6 min.
 
 ## 8. Integration step
 
