@@ -156,8 +156,7 @@ corners are those of section 9.
 .. include:: results_table.rst
 
 The pair's conduction angle (class_c_conduction) is the one row that is not
-met (section 10). The whole CI run took 8.2 min of wall time and 43.4
-CPU-minutes on 8 cores. The phase noise is a Leeson estimate from .noise, with the
+met (section 10). The phase noise is a Leeson estimate from .noise, with the
 pair's noise averaged over 16 phases of one cycle and the tank's Rp, and not a
 periodic noise analysis.
 
@@ -395,7 +394,9 @@ a passing check into a failing one.
 
 The pair runs class AB, not class C. Each pair device's channel current
 stays above 1% of its own peak for more than half of the cycle at every
-corner, against the 180 deg of the own row class_c_conduction. With a fixed
+corner, against the 180 deg of the own row class_c_conduction: 235.7 to
+266.3 deg (ss_hot) on the extracted core in the CI run recorded in the README.
+With a fixed
 gate bias below threshold the pair's describing-function transconductance
 rises with the amplitude, so only the drain reaching triode ends the growth,
 and at 125 C the subthreshold slope and the compression of the gate swing

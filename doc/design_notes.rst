@@ -253,7 +253,9 @@ swing, which the 1.5 V limits do not allow at 1.32 V.
 No attempt meets every row, so the pair of section 3.3 is kept and the macro
 runs class AB on its fixed dual gate bias. The own row class_c_conduction
 stays in the pending list as out of reach, with the kept design's worst
-figure of 273.9 deg (ss_hot, extracted core) and these three records.
+figure and these three records. That figure was 273.9 deg (ss_hot, extracted
+core) when the core was drawn, and reads 266.3 deg in the CI run recorded in
+the README, after the varactor and bias changes of section 6.
 
 3. Corners, trim and start-up
 =============================
