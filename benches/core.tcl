@@ -22,14 +22,13 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this as a signoff command bench"
-    }
+source [file join $root benches harness.tcl]
+if {[catch {signoff_environment {HEADER NETLIST DIR}} environment]} {
+    fail $environment
 }
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set folder  $env(SIGNOFF_DIR)
+set header  [dict get $environment header]
+set netlist [dict get $environment netlist]
+set folder  [file normalize [dict get $environment dir]]
 set harness [file join $root benches harness.sp]
 
 # run point, as in the function bench
@@ -43,7 +42,6 @@ set mos_models {sg13_lv_nmos sg13_lv_pmos}
 # Deck body: the harness with its block includes resolved
 # ------------------------------------------------------------------------------
 
-source [file join $root benches harness.tcl]
 if {[catch {harness_body $harness $netlist} resolved]} {
     fail $resolved
 }
@@ -184,47 +182,45 @@ proc current_sum {paths} {
     join [lmap path $paths {string cat @n. $path .nsg13_lv_nmos\[ids\]}] " + "
 }
 
-set deck [file join $folder conduction.sp]
-set channel [open $deck w]
-puts $channel "vco_macro conduction bench"
-puts $channel ".include $header"
-puts $channel ".include $netlist"
-puts $channel ".param $parameters"
-puts $channel $body
-puts $channel ".save v([lindex $tank 0]) v([lindex $tank 1])"
+set lines {}
+lappend lines "vco_macro conduction bench"
+lappend lines ".include $header"
+lappend lines ".include $netlist"
+lappend lines ".param $parameters"
+lappend lines $body
+lappend lines ".save v([lindex $tank 0]) v([lindex $tank 1])"
 foreach path [concat $side_a $side_b] {
-    puts $channel ".save @n.$path.nsg13_lv_nmos\[ids\]"
+    lappend lines ".save @n.$path.nsg13_lv_nmos\[ids\]"
 }
 foreach node $stress_nodes {
-    puts $channel ".save v($node)"
+    lappend lines ".save v($node)"
 }
-puts $channel ".tran 3p $stop 0 3p"
-puts $channel ".control"
-puts $channel "set num_threads=1"
-puts $channel "run"
-puts $channel "let outp = v([lindex $tank 0])"
-puts $channel "let outn = v([lindex $tank 1])"
-puts $channel "let i1 = [current_sum $side_a]"
-puts $channel "let i2 = [current_sum $side_b]"
-puts $channel "set wr_singlescale"
-puts $channel "set wr_vecnames"
-puts $channel "wrdata conduction.dat outp outn i1 i2"
-puts $channel "let window = time ge [expr {[string trimright $from n] * 1e-9}]"
+lappend lines ".tran 3p $stop 0 3p"
+lappend lines ".control"
+lappend lines "set num_threads=1"
+lappend lines "run"
+lappend lines "let outp = v([lindex $tank 0])"
+lappend lines "let outn = v([lindex $tank 1])"
+lappend lines "let i1 = [current_sum $side_a]"
+lappend lines "let i2 = [current_sum $side_b]"
+lappend lines "set wr_singlescale"
+lappend lines "set wr_vecnames"
+lappend lines "wrdata conduction.dat outp outn i1 i2"
+lappend lines "let window = time ge [expr {[string trimright $from n] * 1e-9}]"
 foreach kind {vds vgd} {
-    puts $channel "let stress_$kind = 0"
+    lappend lines "let stress_$kind = 0"
     foreach pair [dict get $stress_pairs $kind] {
         lassign $pair a b
-        puts $channel "let peak = vecmax(abs([voltage $a] - [voltage $b]) * window)"
-        puts $channel "if peak > stress_$kind"
-        puts $channel "  let stress_$kind = peak"
-        puts $channel "  echo \"note: $kind peak so far between $a and $b\""
-        puts $channel "end"
+        lappend lines "let peak = vecmax(abs([voltage $a] - [voltage $b]) * window)"
+        lappend lines "if peak > stress_$kind"
+        lappend lines "  let stress_$kind = peak"
+        lappend lines "  echo \"note: $kind peak so far between $a and $b\""
+        lappend lines "end"
     }
-    puts $channel "echo \"stress_${kind}_v = \$&stress_$kind\""
+    lappend lines "echo \"stress_${kind}_v = \$&stress_$kind\""
 }
-puts $channel ".endc"
-puts $channel ".end"
-close $channel
+lappend lines ".endc"
+lappend lines ".end"
 
 # ------------------------------------------------------------------------------
 # Run and measure
@@ -232,17 +228,8 @@ close $channel
 
 cd $folder
 file delete -force conduction.dat
-if {[catch {exec ngspice -b $deck > conduction.log 2> conduction.err} message]} {
-    fail "ngspice failed ($message), see [file join $folder conduction.log]"
-}
-set channel [open conduction.log r]
-set log [read $channel]
-close $channel
-set channel [open conduction.err r]
-set messages [read $channel]
-close $channel
-if {[regexp -nocase -line {^.*(error|no such vector|not found).*$} "$log\n$messages" line]} {
-    fail "ngspice reported: [string trim $line]"
+if {[catch {run_ngspice $folder conduction [join $lines "\n"]} log]} {
+    fail $log
 }
 
 puts "devices_per_side = [llength $side_a]"

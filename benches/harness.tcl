@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+set harness_measure [file join [file dirname [file dirname [file normalize [info script]]]] tools measure.tcl]
+
 # Logical lines, lower case, with comments and continuations folded.
 proc spice_lines {path} {
     if {[catch {open $path r} channel]} {
@@ -98,13 +100,69 @@ proc harness_body {harness netlist} {
     return [list [join $body "\n"] $known]
 }
 
-# A kick-started macro run that writes the drains to RECORD and prints the
-# temperature and supply that it saw. PARAMETERS are the harness's.
-proc macro_deck {title header netlist body parameters record stop from} {
-    join [list $title \
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+# The signoff variables of a command bench as a dict, short names as keys.
+proc signoff_environment {names} {
+    set values {}
+    foreach name $names {
+        if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+            error "SIGNOFF_$name is not set; run this as a signoff command bench"
+        }
+        dict set values [string tolower $name] $::env(SIGNOFF_$name)
+    }
+    return $values
+}
+
+# Writes FOLDER/NAME.sp, runs it and returns its standard output. Standard
+# error goes to a file of its own, because its notes would otherwise land in
+# the middle of echoed lines. Any error in either fails the run.
+proc run_ngspice {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log  [file join $folder $name.log]
+    set err  [file join $folder $name.err]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $deck > $log 2> $err} message]} {
+        error "ngspice failed on $name ($message), see $log and $err"
+    }
+    set output {}
+    foreach path [list $log $err] {
+        set channel [open $path r]
+        lappend output [read $channel]
+        close $channel
+    }
+    if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
+            [join $output "\n"] line]} {
+        error "ngspice reported on $name: [string trim $line], see $log and $err"
+    }
+    return [lindex $output 0]
+}
+
+# A figure printed as "name = number".
+proc printed {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no figure $name in: [string range $text 0 200]"
+    }
+    return $value
+}
+
+# A kick-started macro run, as the function bench but shorter, measured over
+# whole cycles from 2 ns. PARAMETERS give the harness's code and vtune_v.
+# Returns freq_ghz, amp_diff_v, seen_temp_c and seen_vdd_v.
+proc macro_tone {folder name header netlist body parameters} {
+    set stop    4.5n
+    set from    2n
+    set fixed   {trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m}
+    set record  [file join $folder $name.dat]
+    file delete $record
+    set deck [join [list "vco_macro $name run" \
         ".include $header" \
         ".include $netlist" \
-        ".param $parameters" \
+        ".param $parameters $fixed" \
         $body \
         ".save v(xdut.outp) v(xdut.outn) v(vdd) v(temp_node)" \
         ".tran 3p $stop 0 3p" \
@@ -121,5 +179,14 @@ proc macro_deck {title header netlist body parameters record stop from} {
         "echo \"seen_temp_c = \$&seen_temp_c\"" \
         "echo \"seen_vdd_v = \$&seen_vdd_v\"" \
         ".endc" \
-        ".end"] "\n"
+        ".end"] "\n"]
+    set log [run_ngspice $folder $name $deck]
+    if {[catch {exec [info nameofexecutable] $::harness_measure tone $record -from $from 2>@1} tone]} {
+        error "measure.tcl tone failed on $name ($tone)"
+    }
+    dict create \
+        freq_ghz    [printed $tone freq_ghz] \
+        amp_diff_v  [printed $tone amp_diff_v] \
+        seen_temp_c [printed $log seen_temp_c] \
+        seen_vdd_v  [printed $log seen_vdd_v]
 }

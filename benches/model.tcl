@@ -14,25 +14,20 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this as a signoff command bench"
-    }
+if {[catch {signoff_environment {HEADER NETLIST DIR CORNER}} environment]} {
+    fail $environment
 }
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set folder  [file normalize $env(SIGNOFF_DIR)]
-set corner  $env(SIGNOFF_CORNER)
+set header  [dict get $environment header]
+set netlist [dict get $environment netlist]
+set folder  [file normalize [dict get $environment dir]]
+set corner  [dict get $environment corner]
 set harness [file join $root benches harness.sp]
 set measure [file join $root tools measure.tcl]
 
-# transistor points and their run, as in the function bench but shorter
+# transistor points
 set codes_checked  {0 8 15}
 set vtunes_checked {0.1 0.6 1.1}
 set vtune_agree    0.6
-set macro_stop     4.5n
-set macro_from     2n
-set macro_fixed    {trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m}
 
 # model sweep
 set sweep_start 0.1
@@ -44,29 +39,6 @@ set model_from  2n
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc run_deck {name text} {
-    set deck [file join $::folder $name.sp]
-    set log  [file join $::folder $name.log]
-    set err  [file join $::folder $name.err]
-    model_fit::write_text $deck $text
-    if {[catch {exec ngspice -b $deck > $log 2> $err} message]} {
-        fail "ngspice failed on $name ($message), see $log and $err"
-    }
-    set output [model_fit::read_text $log]
-    if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
-            "$output\n[model_fit::read_text $err]" line]} {
-        fail "ngspice reported on $name: [string trim $line], see $log and $err"
-    }
-    return $output
-}
-
-proc printed {text name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        fail "no figure $name in: [string range $text 0 200]"
-    }
-    return $value
-}
 
 proc point_name {code vtune} {
     string map {. p} "c${code}_v$vtune"
@@ -127,7 +99,9 @@ lappend lines {*}[lmap bit {0 0 0 1} k {0 1 2 3} {string cat "alter vb$k dc = " 
     "wrdata [file join $folder model_tran.dat] outp outn div8 ghz" \
     ".endc" \
     ".end"
-run_deck model_sweep [join $lines "\n"]
+if {[catch {run_ngspice $folder model_sweep [join $lines "\n"]} message]} {
+    fail $message
+}
 
 set curves {}
 set f_low Inf
@@ -172,8 +146,12 @@ if {[catch {exec [info nameofexecutable] $measure divide [file join $folder mode
         -from $model_from -periods 4 2>@1} divide]} {
     fail "measure.tcl divide failed on the model transient ($divide)"
 }
-set model_tran_ghz [printed $tone freq_ghz]
-set model_div_ghz  [expr {8.0 * [printed $divide f_div_ghz]}]
+if {[catch {
+    set model_tran_ghz [printed $tone freq_ghz]
+    set model_div_ghz  [expr {8.0 * [printed $divide f_div_ghz]}]
+} message]} {
+    fail $message
+}
 set model_dc_ghz   [model_at 8 $vtune_agree]
 
 # ------------------------------------------------------------------------------
@@ -191,18 +169,13 @@ set seen {}
 foreach code $codes_checked {
     foreach vtune $vtunes_checked {
         set name macro_[point_name $code $vtune]
-        set record [file join $folder $name.dat]
-        file delete $record
-        set deck [macro_deck "vco_macro model agreement run" $header $netlist $body \
-            "code=$code vtune_v=$vtune $macro_fixed" $record $macro_stop $macro_from]
-        set log [run_deck $name $deck]
-        if {[catch {exec [info nameofexecutable] $measure tone $record -from $macro_from 2>@1} figures]} {
-            fail "measure.tcl tone failed on $name ($figures)"
+        if {[catch {macro_tone $folder $name $header $netlist $body "code=$code vtune_v=$vtune"} run]} {
+            fail $run
         }
-        dict set transistor $code $vtune [printed $figures freq_ghz]
-        dict set transistor_amplitude $code $vtune [printed $figures amp_diff_v]
+        dict set transistor $code $vtune [dict get $run freq_ghz]
+        dict set transistor_amplitude $code $vtune [dict get $run amp_diff_v]
         foreach figure {seen_temp_c seen_vdd_v} {
-            dict lappend seen $figure [printed $log $figure]
+            dict lappend seen $figure [dict get $run $figure]
         }
     }
 }

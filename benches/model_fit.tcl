@@ -7,6 +7,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+
 namespace eval model_fit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi   [expr {acos(-1.0)}]
@@ -61,20 +63,8 @@ proc model_fit::write_text {path text} {
 
 # Runs one deck in the folder, returns its log. Any ngspice error fails.
 proc model_fit::ngspice {folder name text} {
-    set deck [file join $folder $name.sp]
-    set log  [file join $folder $name.log]
-    set err  [file join $folder $name.err]
-    write_text $deck $text
-
-    # Standard error goes to a file of its own, because its notes would
-    # otherwise land in the middle of the echoed lines.
-    if {[catch {exec ngspice -b $deck > $log 2> $err} message]} {
-        fail "ngspice failed on $name ($message), see $log and $err"
-    }
-    set output [read_text $log]
-    if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
-            "$output\n[read_text $err]" line]} {
-        fail "ngspice reported on $name: [string trim $line], see $log and $err"
+    if {[catch {run_ngspice $folder $name $text} output]} {
+        fail $output
     }
     return $output
 }

@@ -15,36 +15,21 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this as a signoff command bench"
-    }
+if {[catch {signoff_environment {HEADER NETLIST DIR CORNER VDD TEMP}} environment]} {
+    fail $environment
 }
-set header  $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set folder  [file normalize $env(SIGNOFF_DIR)]
-set corner  $env(SIGNOFF_CORNER)
-set vdd     $env(SIGNOFF_VDD)
-set temp    $env(SIGNOFF_TEMP)
+set header  [dict get $environment header]
+set netlist [dict get $environment netlist]
+set folder  [file normalize [dict get $environment dir]]
+set corner  [dict get $environment corner]
+set vdd     [dict get $environment vdd]
+set temp    [dict get $environment temp]
 set harness [file join $root benches harness.sp]
-set measure [file join $root tools measure.tcl]
 
 # target in quarter counts of DIV8 over the 1 us window
 set target_ghz 2.59
 set target     [expr {round(4.0 * $target_ghz * 1e9 / 8.0 * 1e-6)}]
 set vtune      0.6
-
-# confirm run, as the model bench's transistor runs
-set macro_stop  4.5n
-set macro_from  2n
-set macro_fixed {trim=4 vsup_v={vdd} en_idle=1 en_time=1n kick_a=15m}
-
-proc printed {text name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        fail "no figure $name in: [string range $text 0 200]"
-    }
-    return $value
-}
 
 # ------------------------------------------------------------------------------
 # Model at this corner, and the search on it
@@ -69,25 +54,10 @@ set code [dict get $search code]
 if {[catch {harness_body $harness $netlist} resolved]} {
     fail $resolved
 }
-set record [file join $folder confirm.dat]
-file delete $record
-set deck_path  [file join $folder confirm.sp]
-set log_path   [file join $folder confirm.log]
-set error_path [file join $folder confirm.err]
-model_fit::write_text $deck_path [macro_deck "vco_macro trim confirm run" $header $netlist \
-    [lindex $resolved 0] "code=$code vtune_v=$vtune $macro_fixed" $record $macro_stop $macro_from]
-if {[catch {exec ngspice -b $deck_path > $log_path 2> $error_path} message]} {
-    fail "ngspice failed on the confirm run ($message), see $log_path and $error_path"
+if {[catch {macro_tone $folder confirm $header $netlist [lindex $resolved 0] "code=$code vtune_v=$vtune"} confirm]} {
+    fail $confirm
 }
-set log [model_fit::read_text $log_path]
-if {[regexp -nocase -line {^.*(error|no such vector|not found|singular matrix|timestep too small).*$} \
-        "$log\n[model_fit::read_text $error_path]" line]} {
-    fail "ngspice reported on the confirm run: [string trim $line], see $log_path and $error_path"
-}
-if {[catch {exec [info nameofexecutable] $measure tone $record -from $macro_from 2>@1} tone]} {
-    fail "measure.tcl tone failed on the confirm run ($tone)"
-}
-set transistor_ghz [printed $tone freq_ghz]
+set transistor_ghz [dict get $confirm freq_ghz]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -101,9 +71,9 @@ puts [format "residual_mhz = %.2f" [expr {1e3 * abs($transistor_ghz - $target_gh
 puts [format "model_residual_mhz = %.2f" [expr {1e3 * abs([lindex $freqs $code] - $target_ghz)}]]
 puts "no_clock = [dict get $search no_clock]"
 puts "out_of_range = [dict get $search out_of_range]"
-puts [format "amp_diff_v = %.4f" [printed $tone amp_diff_v]]
-puts [format "seen_temp_c = %.2f" [printed $log seen_temp_c]]
-puts [format "seen_vdd_v = %.4f" [printed $log seen_vdd_v]]
+puts [format "amp_diff_v = %.4f" [dict get $confirm amp_diff_v]]
+puts [format "seen_temp_c = %.2f" [dict get $confirm seen_temp_c]]
+puts [format "seen_vdd_v = %.4f" [dict get $confirm seen_vdd_v]]
 puts [format "search_cpu_s = %.1f" [dict get $search cpu_s]]
 puts "note: bracket [dict get $search bracket]"
 
