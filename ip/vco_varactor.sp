@@ -21,7 +21,8 @@ xcv2  outn  gvn  cap_cmim  w=22.7u l=22.7u
 * gate bias from VVAR, DC only
 * At about 0.85 of the drain swing on the gate, 21 kohm loads the tank by
 * about 2% of its loss at Rp 500 ohm. With the coupling MIM it settles in
-* about 19 ns, which is what a code step waits for at ff_cold.
+* about 19 ns, which sets how long the frequency takes to settle after a
+* code step (crossings record, ff_cold).
 xrv1  vvar  gvp  vss  rppd  w=0.5u l=40u b=0                  ; 21 kohm
 xrv2  vvar  gvn  vss  rppd  w=0.5u l=40u b=0
 
