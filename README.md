@@ -259,7 +259,10 @@ The whole of `.ci/run` (extractor and rule tests, the layout, and
 `signoff run` on both configurations) in a clean clone with an empty HOME,
 measured with /usr/bin/time, took 8.2 min of wall time and 43.4 CPU-minutes
 on 8 cores (42.3 min user, 1.1 min system), on the machine where the first
-cut's CI took about 6 min.
+cut's CI took about 6 min. A second run on the final commit, from a clone in
+/tmp with an empty HOME, took 8.4 min and 45.0 CPU-minutes with the same
+figures; there no shared lock folder lies beside the clone, so signoff's lock
+check read not applicable, where the first run passed it.
 
 ## 8. Integration step
 
