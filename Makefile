@@ -70,13 +70,24 @@ MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco_core.tcl < /dev/null > magic.log 2>&1 \
+# Every drawn block is built in a folder of its own, because each script's
+# generated device cells are saved beside it under names that the other
+# scripts reuse. The GDS of each lands in build/layout.
+LAYOUTS := vco_core vco_bias vco_buffer tspc_div2_fast tspc_div2
+
+# rppd cells that each layout must hold (extblock marks them)
+RPPD_CELLS_tspc_div2_fast := 0
+RPPD_CELLS_tspc_div2      := 0
+
+layout: $(addprefix layout_,$(LAYOUTS))
+
+layout_%:
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
-	test -s build/layout/vco_core_magic.gds || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/vco_core_magic.gds build/layout/vco_core.gds vco_core
+	test -s build/layout/$*/$*_magic.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*_magic.gds build/layout/$*.gds $* $(or $(RPPD_CELLS_$*),1)
 
 # PNG of the drawn core for the README
 layout_png: layout

@@ -13,7 +13,10 @@ PSD = (14, 0)
 SAL_BLOCK = (28, 0)
 EXT_BLOCK = (111, 0)
 
+# The fourth argument is the least number of rppd cells that the layout must
+# hold; a block drawn without resistors gives 0.
 source, target, top_name = sys.argv[1:4]
+least = int(sys.argv[4]) if len(sys.argv) > 4 else 1
 
 layout = pya.Layout()
 layout.read(source)
@@ -31,8 +34,8 @@ for cell in layout.each_cell():
     cell.shapes(ext_block).insert(region.merged())
     count += 1
 
-if count == 0:
-    sys.exit("extblock: no rppd cell found")
+if count < least:
+    sys.exit(f"extblock: {count} rppd cells found, at least {least} expected")
 
 tops = layout.top_cells()
 if len(tops) != 1:

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # vco_core.tcl   drawn VCO core, devices placed and wired by coordinates
 # ------------------------------------------------------------------------------
-# Run by Magic from build/layout (make layout). Lengths are in um. The core is
+# Run by Magic from build/layout/vco_core (make layout). Lengths are in um. The core is
 # mirrored about x = 0: outp on the left, outn on the right.
 
 # ------------------------------------------------------------------------------
