@@ -46,7 +46,7 @@ signoff:
 # the balance figures of each of two mismatch samples to 0.1 percentage point.
 halving: layout
 	mkdir -p build/halving
-	sed -e 's/^\.tran 3p 20n 0 3p/.tran 1.5p 20n 0 1.5p/' \
+	sed -e 's/^\.tran 3p 15n 0 3p/.tran 1.5p 15n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/function.sp > build/halving/function_half.sp
 	sed -e 's/^\.tran 3p 8n 0 3p/.tran 1.5p 8n 0 1.5p/' \
@@ -54,7 +54,7 @@ halving: layout
 	    benches/balance.sp > build/halving/balance_half.sp
 	printf '%s\n' 'include = "signoff/vco.toml"' '[[bench]]' 'name = "function_half"' \
 	    'deck = "build/halving/function_half.sp"' \
-	    'post = "tclsh tools/measure.tcl tone function.dat -from 5n"' \
+	    'post = "tclsh tools/measure.tcl tone function.dat -from 3n"' \
 	    '[[bench]]' 'name = "balance_half"' 'deck = "build/halving/balance_half.sp"' \
 	    'post = "tclsh tools/measure.tcl tone balance.dat -from 3n"' > build/halving/halving.toml
 	$(SIGNOFF) sim signoff/vco.toml function --corner tt --out build/halving/full

@@ -9,7 +9,7 @@ vco_macro function bench
 
 .save v(xdut.outp) v(xdut.outn) v(div8) v(vdd) v(temp_node)
 
-.tran 3p 20n 0 3p
+.tran 3p 15n 0 3p
 
 .control
 set num_threads=1
@@ -24,7 +24,7 @@ wrdata function.dat outp outn div8
 
 * corner seen by the run
 meas tran seen_temp_c avg v(temp_node)
-meas tran seen_vdd_v  avg v(vdd) from=5n
+meas tran seen_vdd_v  avg v(vdd) from=3n
 echo "seen_temp_c = $&seen_temp_c"
 echo "seen_vdd_v = $&seen_vdd_v"
 .endc

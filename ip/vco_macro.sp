@@ -23,8 +23,14 @@ xctb   tap   vss   cap_cmim  w=40u l=40u
 xbufp  outp  lop   en  vdd  vss                                  vco_buffer
 xbufn  outn  lon   en  vdd  vss                                  vco_buffer
 
-* divide-by-8 from the p-side buffer
-xdiv   lop   div8  vdd  vss                                      vco_div8
+* divide-by-8 behind an isolation inverter on LOP
+* The TSPC's clock load changes from cycle to cycle with its state. Behind an
+* inverter it stays off LOP, and an equal inverter and dummy stage on LON keep
+* the two LO nets loaded alike.
+xisop  divclk  lop  vdd  vss                                     sg13g2_inv_4
+xdiv   divclk  div8  vdd  vss                                    vco_div8
+xison  dumclk  lon  vdd  vss                                     sg13g2_inv_4
+xdum   dumclk  dumout  vdd  vss                                  tspc_div2_fast
 
 * supply decoupling
 xcda   vdd   vss   cap_cmim  w=60u l=60u                          ; 5.4 pF

@@ -192,12 +192,12 @@ set var_cap_top    [expr {$var_cap_base + [cap_side $var_cap]}]
 set pair_base      [expr {$var_cap_top + 2.8}]
 set pair_tie_y     [expr {$pair_base - 1.3}]
 set pair_top       [expr {$pair_base + $pair_finger_w + 0.55}]
-set gp_y           [expr {$pair_top + 1.05}]
-set gn_y           [expr {$pair_top + 1.85}]
-set outp_y         [expr {$pair_top + 3.05}]
-set outn_y         [expr {$pair_top + 5.55}]
-set pair_res_base  [expr {$outn_y + 3.4}]
-set pair_cap_base  [expr {$outn_y + 5.9}]
+set gate_low_y     [expr {$pair_top + 1.05}]
+set gate_high_y    [expr {$pair_top + 1.85}]
+set tank_low_y     [expr {$pair_top + 3.05}]
+set tank_high_y    [expr {$pair_top + 5.55}]
+set pair_res_base  [expr {$tank_high_y + 3.4}]
+set pair_cap_base  [expr {$tank_high_y + 5.9}]
 set pair_cap_centre [expr {$pair_cap_base + [cap_side $pair_cap] / 2.0}]
 
 set fixed_base     [expr {max($pair_cap_base + [cap_side $pair_cap], $pair_res_base + [res_length $pair_res_l] + 1.0) + 2.8}]
@@ -234,7 +234,7 @@ set fixed_reach [expr {$fixed_x + $fixed_half}]
 tie [expr {-$fixed_reach + 0.5}] [expr {$fixed_tie_y - 0.2}] [expr {$fixed_reach - 0.5}] [expr {$fixed_tie_y + 0.2}]
 
 # ------------------------------------------------------------------------------
-# Cross-coupled pair, ABBA with a dummy finger at each end
+# Cross-coupled pair, ABBA BAAB with a dummy finger at each end
 # ------------------------------------------------------------------------------
 
 set pair_pitch   [expr {$pair_l + 0.38}]
@@ -243,7 +243,7 @@ set dummy_width  [expr {0.3 + $pair_pitch}]
 set pair_gap     0.7
 set pair_count   [expr {2 * $pair_instances}]
 if {$pair_instances % 2} {
-    error "pair_instances must be even for the ABBA order"
+    error "pair_instances must be even for the ABBA BAAB order"
 }
 set pair_span    [expr {2 * ($dummy_width + $pair_gap) + $pair_count * $pair_width + ($pair_count - 1) * $pair_gap}]
 set pair_left    [q [expr {-$pair_span / 2.0}]]
@@ -273,9 +273,11 @@ set strip_centre [expr {$pair_base + 0.18 + $pair_finger_w / 2.0}]
 set strip_half   [expr {($pair_finger_w - 0.14) * $pair_cover / 200.0}]
 set x0 [expr {$pair_left + $dummy_width + $pair_gap}]
 for {set i 0} {$i < $pair_count} {incr i} {
-    set is_a [expr {($i % 4) == 0 || ($i % 4) == 3}]
-    set drain_y [expr {$is_a ? $outp_y : $outn_y}]
-    set gate_y  [expr {$is_a ? $gp_y : $gn_y}]
+    set is_left [expr {$i < $pair_instances}]
+    set mirror  [expr {$is_left ? $i : $pair_count - 1 - $i}]
+    set is_a    [expr {(($mirror % 4) == 0 || ($mirror % 4) == 3) == $is_left}]
+    set drain_y [expr {$is_a == $is_left ? $tank_low_y : $tank_high_y}]
+    set gate_y  [expr {$is_a == $is_left ? $gate_low_y : $gate_high_y}]
     place $pair_cell $x0 $pair_base
 
     for {set j 0} {$j <= $pair_fingers} {incr j} {
@@ -301,13 +303,50 @@ for {set i 0} {$i < $pair_count} {incr i} {
 set cap_x        [expr {$tank_x + $cap_offset}]
 set cap_half     [expr {[cap_side $pair_cap] / 2.0}]
 set island_x     [expr {$cap_x + $cap_half + 1.7}]
-rect m3 [expr {-$island_x - 0.3}] [expr {$gn_y - 0.25}] $pair_right [expr {$gn_y + 0.25}]
-rect m3 $pair_left [expr {$gp_y - 0.25}] [expr {$island_x + 0.3}] [expr {$gp_y + 0.25}]
-rect m3 [expr {min(-$cap_x - 0.7, $pair_left)}] [expr {$outp_y - 0.6}] $pair_right [expr {$outp_y + 0.6}]
-rect m3 $pair_left [expr {$outn_y - 0.6}] [expr {max($cap_x + 0.7, $pair_right)}] [expr {$outn_y + 0.6}]
+
+# The gate buses change height at the axis, gp low on the left and high on
+# the right and gn the mirror, so that both have the same neighbours. With gp
+# below gn over the whole row, gn carried 18% more wiring capacitance.
+set cross_x      0.9
+set cross_y      [expr {($gate_low_y + $gate_high_y) / 2.0}]
+rect m3 $pair_left [expr {$gate_low_y - 0.25}] -$cross_x [expr {$gate_low_y + 0.25}]
+rect m3 $cross_x [expr {$gate_high_y - 0.25}] [expr {$island_x + 0.3}] [expr {$gate_high_y + 0.25}]
+rect m3 [expr {-$island_x - 0.3}] [expr {$gate_high_y - 0.25}] 0.25 [expr {$gate_high_y + 0.25}]
+rect m3 -0.25 [expr {$gate_low_y - 0.25}] 0.25 [expr {$gate_high_y + 0.25}]
+rect m3 -0.25 [expr {$gate_low_y - 0.25}] $pair_right [expr {$gate_low_y + 0.25}]
+
+# gp crosses on Metal5, clear of the VTUNE line that runs up the axis on
+# Metal4. outp crosses on Metal3 below, so each side has one crossing of each
+# kind.
+stack -$cross_x $gate_low_y 3 5
+stack $cross_x $gate_high_y 3 5
+rect m5 [expr {-$cross_x - 0.24}] [expr {$cross_y - 0.15}] [expr {$cross_x + 0.24}] [expr {$cross_y + 0.15}]
+rect m5 [expr {-$cross_x - 0.24}] $gate_low_y [expr {-$cross_x + 0.24}] [expr {$cross_y + 0.15}]
+rect m5 [expr {$cross_x - 0.24}] [expr {$cross_y - 0.15}] [expr {$cross_x + 0.24}] $gate_high_y
+
+# The tank buses change height at the axis in the same way, outp low on the
+# left, so that each half of the row is the mirror of the other with outp and
+# outn exchanged. outp crosses on Metal3 between the two middle instances'
+# drain strips, and outn on Metal5 with via arrays, clear of VTUNE.
+set jog_x  1.1
+set jog_y  [expr {($tank_low_y + $tank_high_y) / 2.0}]
+rect m3 [expr {min(-$cap_x - 0.7, $pair_left)}] [expr {$tank_low_y - 0.6}] -0.05 [expr {$tank_low_y + 0.6}]
+rect m3 -0.45 [expr {$tank_low_y - 0.6}] -0.05 [expr {$tank_high_y + 0.6}]
+rect m3 -0.45 [expr {$tank_high_y - 0.6}] $pair_right [expr {$tank_high_y + 0.6}]
+rect m3 $pair_left [expr {$tank_high_y - 0.6}] -0.85 [expr {$tank_high_y + 0.6}]
+rect m3 0.35 [expr {$tank_low_y - 0.6}] [expr {max($cap_x + 0.7, $pair_right)}] [expr {$tank_low_y + 0.6}]
+foreach {x y} [list -$jog_x $tank_high_y $jog_x $tank_low_y] {
+    centred via3 $x $y 0.7 0.9
+    centred m4 $x $y 1.0 1.2
+    centred via4 $x $y 0.7 0.9
+    centred m5 $x $y 1.0 1.4
+}
+rect m5 [expr {-$jog_x - 0.5}] [expr {$jog_y - 0.5}] [expr {$jog_x + 0.5}] [expr {$jog_y + 0.5}]
+rect m5 [expr {-$jog_x - 0.5}] [expr {$jog_y - 0.5}] [expr {-$jog_x + 0.5}] $tank_high_y
+rect m5 [expr {$jog_x - 0.5}] $tank_low_y [expr {$jog_x + 0.5}] [expr {$jog_y + 0.5}]
 
 # tank buses up to TopMetal2
-foreach {side y} [list -1 $outp_y 1 $outn_y] {
+foreach {side y} [list -1 $tank_low_y 1 $tank_low_y] {
     set x [expr {$side * $tank_x}]
     centred via3 $x $y 1.0 0.9
     centred m4 $x $y 1.3 1.2
@@ -320,7 +359,7 @@ foreach {side y} [list -1 $outp_y 1 $outn_y] {
 
 # coupling MIMs: cc2 (gn to outp) on the left, cc1 (gp to outn) on the right.
 # Each lies under its own tank line, which adds only to its own coupling.
-foreach {side tank_y gate_y} [list -1 $outp_y $gn_y 1 $outn_y $gp_y] {
+foreach {side tank_y gate_y} [list -1 $tank_low_y $gate_high_y 1 $tank_low_y $gate_high_y] {
     set x [expr {$side * $cap_x}]
     place $pair_cap_cell [expr {$x - $cap_half}] $pair_cap_base
 
@@ -342,7 +381,7 @@ foreach {side tank_y gate_y} [list -1 $outp_y $gn_y 1 $outn_y $gp_y] {
 
 # gate resistors: rg1 (vc1 to gp) left, rg2 (vc2 to gn) right, each with its
 # VC line up the axis to the top edge
-foreach {side gate_y name index} [list -1 $gp_y vc1 3 1 $gn_y vc2 4] {
+foreach {side gate_y name index} [list -1 $gate_low_y vc1 3 1 $gate_low_y vc2 4] {
     set x [expr {$side * 2.25}]
     place $pair_res_cell [expr {$x - $res_w / 2.0}] $pair_res_base
     set top [expr {$pair_res_base + [res_length $pair_res_l]}]
@@ -559,6 +598,11 @@ for {set k 0} {$k < 4} {incr k} {
     }
 }
 rect m5 [expr {$vvar_line_x - 0.3}] 0 [expr {$vvar_line_x + 0.3}] [expr {$vvar_stub_y + 0.3}]
+
+# A mirror of the VVAR line hangs from the stub on the left, so that both
+# sides of the bank see the same quiet line beside their plates.
+rect m5 [expr {-$vvar_line_x - 0.3}] 0 [expr {-$vvar_line_x + 0.3}] [expr {$vvar_stub_y + 0.3}]
+via 4 -$vvar_line_x $vvar_stub_y 0.6 0.48
 port_label vvar m5 [expr {$vvar_line_x - 0.3}] 0 [expr {$vvar_line_x + 0.3}] 0.5 5
 
 # axis tie columns: the left one runs down past the inverters

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# run_tests.tcl   tests of the measure.tcl record extractor
+# run_tests.tcl   tests of the record extractor and symmetry measure
 # ------------------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -198,7 +198,7 @@ proc expect_failure {name arguments {pattern {}}} {
         lappend problems "exit code 0, output: [string trim $output]"
     }
     if {$code < 0} {
-        lappend problems "measure.tcl could not be run"
+        lappend problems "$::measure could not be run"
     }
     if {[string trim $errors] eq ""} {
         lappend problems "no message on stderr"
@@ -736,6 +736,82 @@ expect_figures pushing_renamed [list pushing $low 1.08 $mid 1.2 $high 1.32 -as {
     [list [list f_typical_ghz 2.590 1e-4] [list freq2_ghz absent]]
 expect_failure pushing_supply_twice [list pushing $low 1.2 $mid 1.2 $high 1.32] twice
 expect_failure pushing_odd [list pushing $low 1.08 $mid] pairs
+
+# ------------------------------------------------------------------------------
+# Symmetry of mirrored nets
+# ------------------------------------------------------------------------------
+
+set measure tools/symmetry.tcl
+
+# A top level with two leaves of one drawn cell and a schematic level between,
+# with extracted capacitors, a wire estimate and a kit device on each net.
+proc symmetry_netlist {name left right} {
+    copy_text $name [string map [list @LEFT@ $left @RIGHT@ $right] {* symmetry test netlist
+.subckt leaf in out vss
+cw0 in vss 4f
+cw1 in out 1.5e-15
+cw2 out vss 2.5f
+xm0 out in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends leaf
+.subckt side_a in out vss
+xleaf in out vss leaf
+cw3 out vss @LEFT@
+.ends side_a
+.subckt side_b in out vss
+xleaf in out vss leaf
+cw3 out vss @RIGHT@
+.ends side_b
+.subckt top ina inb outa outb vss
+xa ina outa vss side_a
+xb inb outb vss side_b
+xwa ina vss cparasitic c=10f
+xwb inb vss cparasitic c=10f
+cw9 outa outb 1f
+.ends top
+}]
+}
+
+set equal [symmetry_netlist symmetry_equal.sp 3f 3f]
+expect_figures symmetry_equal [list -top top -pair in=ina:inb -pair out=outa:outb $equal] [list \
+    [list in_a_ff   15.5  1e-6] \
+    [list in_b_ff   15.5  1e-6] \
+    [list out_a_ff  8.0   1e-6] \
+    [list out_pct   below 1e-9] \
+    [list worst_pct below 1e-9]]
+
+# one output heavier by 1 fF, named first and then second
+set unequal [symmetry_netlist symmetry_unequal.sp 4f 3f]
+expect_figures symmetry_heavier_first [list -top top -pair in=ina:inb -pair out=outa:outb $unequal] [list \
+    [list out_a_ff  9.0                       1e-6] \
+    [list out_b_ff  8.0                       1e-6] \
+    [list out_pct   [expr {100.0 * 1 / 8.0}]  1e-6] \
+    [list in_pct    below                     1e-9] \
+    [list worst_pct [expr {100.0 * 1 / 8.0}]  1e-6]]
+expect_figures symmetry_heavier_second [list -top top -pair out=outb:outa -pair in=inb:ina $unequal] [list \
+    [list out_a_ff  8.0                       1e-6] \
+    [list out_pct   [expr {100.0 * 1 / 8.0}]  1e-6] \
+    [list worst_pct [expr {100.0 * 1 / 8.0}]  1e-6]]
+
+# inner nets by path, and a first definition that wins
+set override [copy_text symmetry_override.sp {* extracted leaf read first
+.subckt leaf in out vss
+cw0 in vss 6f
+cw2 out vss 2.5f
+.ends leaf
+}]
+expect_figures symmetry_inner_path [list -top top -pair leaf=xa.xleaf.in:xb.xleaf.in $override $unequal] [list \
+    [list leaf_a_ff 6.0   1e-6] \
+    [list leaf_pct  below 1e-9]]
+
+# a net that nothing reaches, a missing instance, a garbled value
+expect_failure symmetry_missing_net [list -top top -pair in=ina:inc $equal] "no element"
+expect_failure symmetry_missing_instance [list -top top -pair leaf=xa.xleaf.in:xc.xleaf.in $equal] "no instance"
+set channel [open $equal r]
+set equal_text [read $channel]
+close $channel
+set garbled [copy_text symmetry_garbled.sp [string map {"cw2 out vss 2.5f" "cw2 out vss 2.5q5"} $equal_text]]
+expect_failure symmetry_garbled [list -top top -pair out=outa:outb $garbled] "no SPICE number"
+expect_failure symmetry_missing_file [list -top top -pair out=outa:outb [file join $cases symmetry_none.sp]] "cannot be read"
 
 # ------------------------------------------------------------------------------
 # Summary
