@@ -31,11 +31,33 @@ test:
 	$(TCLSH) tests/run_tests.tcl
 	$(PYTHON_EXE) tests/run_rules_tests.py
 
+# signoff/vco.toml takes most of the run. The drawn blocks' configurations
+# run beside it, one after another, on the cores that it leaves idle, and
+# each run's output is printed whole once both lanes have ended.
+MAIN_CONFIG   := signoff/vco.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+JOBS          ?= $(shell nproc)
+BLOCK_JOBS    := $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) / 2 : 1 )))
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@rm -rf build/logs && mkdir -p build/logs
+	@( $(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG) > build/logs/$(notdir $(MAIN_CONFIG)).log 2>&1; \
+	   echo $$? > build/logs/$(notdir $(MAIN_CONFIG)).rc ) & \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config); \
+	    $(SIGNOFF) run -j $(BLOCK_JOBS) $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.rc; \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(MAIN_CONFIG) $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config); \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	    rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
+	    [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Step halving of the function bench

@@ -48,6 +48,33 @@ if {![dict get $search done]} {
 set code [dict get $search code]
 
 # ------------------------------------------------------------------------------
+# Committed card against the fresh fit
+# ------------------------------------------------------------------------------
+
+# The logic bench runs on the cards in model/corners. A card left behind by a
+# change of the design shows here as a frequency difference from the fit that
+# this run has just made, so a stale card fails its own row.
+set committed [file join $root model corners $corner.model]
+if {![file exists $committed]} {
+    fail "$committed does not exist; run make trim"
+}
+set check_folder [file join $folder committed]
+file mkdir $check_folder
+if {[catch {
+    lassign [trim_search::build $check_folder [file join $root model vco.va]] osdi
+    set committed_card [trim_search::model_card $committed [file join $root model vco.va]]
+    lassign [trim_search::sweep $check_folder $committed_card $vtune $vdd $temp] committed_freqs
+} message]} {
+    fail "the committed card could not be swept: $message"
+}
+set card_drift 0.0
+foreach check_code {0 8 15} {
+    set drift [expr {1e3 * abs([lindex $committed_freqs $check_code] - [lindex [dict get $search freqs] $check_code])}]
+    puts [format "card_drift_code%d_mhz = %.3f" $check_code $drift]
+    set card_drift [expr {max($card_drift, $drift)}]
+}
+
+# ------------------------------------------------------------------------------
 # Transistors at the picked code
 # ------------------------------------------------------------------------------
 
@@ -75,6 +102,7 @@ puts [format "amp_diff_v = %.4f" [dict get $confirm amp_diff_v]]
 puts [format "seen_temp_c = %.2f" [dict get $confirm seen_temp_c]]
 puts [format "seen_vdd_v = %.4f" [dict get $confirm seen_vdd_v]]
 puts [format "search_cpu_s = %.1f" [dict get $search cpu_s]]
+puts [format "card_drift_mhz = %.3f" $card_drift]
 puts "note: bracket [dict get $search bracket]"
 
 set channel [open [file join $folder trim_result.txt] w]

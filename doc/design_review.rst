@@ -282,3 +282,72 @@ dropped when class C was shown out of reach, so both stand as dropped.
      - A 9-tap string, VC1 on taps 0 to 7 and VC2 on taps 8 to 1, so code 4
        is neutral.
      - bias bench, vc_offset_code4_mv at every corner.
+
+5. Review of the drawn macro and the quadrature stage
+=====================================================
+
+The plan for drawing the remaining blocks, assembling the hard macro and
+adding the quadrature divide-by-2 was reviewed against the landed design
+(netlists, results and CPU tables), with every case worked by hand from the
+landed figures. R28 and R30 belong to the assembly of the macro and are
+closed there; the rows below say where each one stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R26
+     - The buffer file held three subcircuits, so a drawn buffer's flat
+       netlist lacked the halves that the harness and the stability bench
+       instantiated, and the loop could not be opened on the drawn wiring.
+     - high
+     - vco_buffer is one subcircuit. The buffer bench copies it out of the
+       simulated netlist and opens the loop at the feedback resistor's node
+       there, schematic or extracted.
+     - buffer bench on the extracted buffer at every corner
+       (buffer_startup, buffer_stability); function_extracted of the
+       buffer's configuration.
+   * - R27
+     - The quadrature stage's clock input and its wire on LOP would slow
+       the buffer's edge by about 20% and stop the divider at 3.5 GHz,
+       ss_cold.
+     - high
+     - DIV8 and an equal dummy stage hang behind an sg13g2_inv_4 on each of
+       LOP and LON. The divider bench loads the buffer with the pin, the
+       wire, the inverter, the dummy and 14 fF for the planned quadrature
+       clock input.
+     - divider bench at 3.5 GHz at every corner on the extracted TSPC cells
+       (divider_toggle).
+   * - R28
+     - Five more configurations, a mismatch bench of the quadrature stage
+       and the extraction slowdown would take CI to 64 to 73 CPU-minutes on
+       the faster machines.
+     - high
+     - Configurations run two at a time, the function bench keeps three
+       DIV8 periods after 3 ns (15 ns in place of 20 ns), and the later
+       mismatch bench holds only the buffers and the stage. Closed with the
+       assembled macro.
+     - CI wall and CPU time with the table per bench in the README.
+   * - R29
+     - A 5.4 fF difference between LOP and LON uses the whole 2 deg
+       quadrature budget at ss_cold, and the TSPC's load changes from cycle
+       to cycle.
+     - medium
+     - LOP and LON join the symmetry row, and the TSPC hangs behind an
+       inverter with an equal dummy on LON. The core's gate and tank buses
+       change height at the axis, with the pair in ABBA BAAB order, so the
+       core is a mirror image with outp and outn exchanged.
+     - symmetry row (tools/symmetry.tcl on the simulated netlist); the
+       quadrature phase row with the stage.
+   * - R30
+     - The macro instantiated the ideal inductor and had no inductor ports,
+       so LVS of the assembled macro would fail.
+     - medium
+     - The inductor moves to the harness and the macro gains pad ports.
+       Closed with the assembled macro.
+     - LVS of the assembled macro.
