@@ -1,12 +1,10 @@
 * ------------------------------------------------------------------------------
 * vco_buffer.sp   AC-coupled self-biased LO buffer with enable
 * ------------------------------------------------------------------------------
-* The feedback resistor sits outside the core so that a testbench can open the
-* self-bias loop at the first inverter's output around the same core. With EN
-* low the footer opens and mid is pulled high. The gate follows mid through the
-* resistor, no branch conducts, and the output is held low.
+* With EN low the footer opens and mid is pulled high. The gate follows mid
+* through the feedback resistor, no branch conducts, and the output is held low.
 
-.subckt vco_buffer_core in gate mid out en vdd vss
+.subckt vco_buffer in out en vdd vss
 
 * input coupling
 xcc    in    gate  cap_cmim  w=5.5u l=5.5u                        ; 45 fF, passes 0.7 of the drain swing
@@ -16,30 +14,16 @@ xp1    mid   gate  vdd   vdd  sg13_lv_pmos  w=5u   l=0.13u ng=2    ; input load 
 xn1    mid   gate  foot  vss  sg13_lv_nmos  w=3.5u l=0.13u ng=2
 xnen   foot  en    vss   vss  sg13_lv_nmos  w=10u  l=0.13u ng=4    ; 3 x xn1, little loss of pull-down
 
+* self-bias feedback
+* The resistor is kept short, because its own capacitance loads both gate and
+* mid and slows the buffer at ss_hot.
+xrf    mid   gate  vss   rppd  w=0.5u l=80u b=0                    ; 42 kohm
+
 * disabled state
 xpoff  mid   en    vdd   vdd  sg13_lv_pmos  w=0.5u l=0.13u         ; only holds mid, no speed needed
 
 * second inverter
 xp2    out   mid   vdd   vdd  sg13_lv_pmos  w=9u   l=0.13u ng=3    ; 40 fF plus divider at 3.5 GHz, ss_hot
 xn2    out   mid   vss   vss  sg13_lv_nmos  w=6u   l=0.13u ng=2
-
-* wiring estimate, removed once drawn
-xwg    gate  vss   cparasitic  c=2f
-xwm    mid   vss   cparasitic  c=2f
-
-.ends vco_buffer_core
-
-.subckt vco_buffer_feedback mid gate vss
-
-* The resistor is kept short, because its own capacitance loads both gate and
-* mid and slows the buffer at ss_hot.
-xrf    mid   gate  vss   rppd  w=0.5u l=80u b=0                    ; 42 kohm
-
-.ends vco_buffer_feedback
-
-.subckt vco_buffer in out en vdd vss
-
-xcore      in   gate  mid   out  en  vdd  vss  vco_buffer_core
-xfeedback  mid  gate  vss   vco_buffer_feedback
 
 .ends vco_buffer
