@@ -16,6 +16,8 @@
 * stay at or below 0.8 V at the slow, cold crossing of the supply range.
 * The step covers about three times the largest imbalance of the mismatch
 * run at the neutral code, at every corner, within three codes either way.
+* The drawn row carries one more segment at each end as a dummy, with both
+* ends on VSS, so LVS drops it and it has no instance here.
 xrt8   iref    tap7    vss  rppd  w=4u l=2.2u  b=0     ; 160 ohm, wide for step matching
 xrt7   tap7    tap6    vss  rppd  w=4u l=2.2u  b=0
 xrt6   tap6    tap5    vss  rppd  w=4u l=2.2u  b=0
@@ -178,11 +180,5 @@ xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u
 * toggle the tap restarts about 10% low and recovers through the string.
 xcsa   vc1_tap  vc1  cap_cmim  w=36.5u l=36.5u   ; 2.0 pF, 8.6 mV pp of ripple at ss_hot
 xcsb   vc2_tap  vc2  cap_cmim  w=36.5u l=36.5u
-
-* wiring estimate, removed once drawn
-xwa    vc1_tap  vss  cparasitic  c=20f
-xwb    vc2_tap  vss  cparasitic  c=20f
-xwo1   vc1      vss  cparasitic  c=10f
-xwo2   vc2      vss  cparasitic  c=10f
 
 .ends vco_bias
