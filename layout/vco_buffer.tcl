@@ -2,7 +2,7 @@
 # vco_buffer.tcl   drawn LO buffer, devices placed and wired by coordinates
 # ------------------------------------------------------------------------------
 # Run by Magic from build/layout/vco_buffer (make layout). Lengths are in um.
-# The input lands on the left edge and the output leaves on the right; the
+# The input lands on the left edge and the output leaves on the top edge; the
 # macro places a mirrored copy for the other tank drain.
 
 # ------------------------------------------------------------------------------
@@ -19,28 +19,36 @@ set footer_w        2.5
 set footer_fingers  4
 set hold_w          0.5
 set hold_fingers    1
-set inv2_p_w        3.0
-set inv2_p_fingers  3
-set inv2_n_w        3.0
-set inv2_n_fingers  2
+set inv2_p_w        2.25
+set inv2_p_fingers  2
+set inv2_n_w        2.8
+set inv2_n_fingers  1
+set inv3_p_w        3.0
+set inv3_p_fingers  4
+set inv3_n_w        2.8
+set inv3_n_fingers  3
 
+# The 80 um feedback resistor is drawn as two 40 um segments side by side,
+# joined at their far ends, so that both of its ends lie at the first
+# inverter. Drawn straight, its far end took an 80 um mid line with 9 fF.
 set res_w           0.5
-set res_l           80.0
+set res_l           40.0
 set cap_size        5.5
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-set res_y           0.2      ;# feedback resistor along the bottom edge
+set res_y           0.2      ;# gate segment along the bottom edge
+set res_mid_y       1.6      ;# mid segment above it
 set res_x           8.05
-set rail_vss_y      2.05
-set nmos_y          3.2
-set vdd_rail_y      11.5
-set cell_top        12.2
+set rail_vss_y      3.15
+set nmos_y          4.3
+set vdd_rail_y      12.6
+set cell_top        13.3
 
 set cap_x           0.0
-set mid_y           5.62     ;# mid line (Metal4) to the second inverter
+set mid_y           6.72     ;# mid line (Metal4) to the second inverter
 set inv1_x          9.0      ;# first inverter nMOS, lower left
 set column_gap      1.2      ;# first inverter to footer
 
@@ -160,6 +168,8 @@ set footer_cell  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $footer_w l $mo
 set hold_cell    [magic::gencell_makecell sg13g2::sg13_lv_pmos w $hold_w l $mos_l nf $hold_fingers {*}$pmos_style]
 set inv2_p_cell  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $inv2_p_w l $mos_l nf $inv2_p_fingers {*}$pmos_style]
 set inv2_n_cell  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $inv2_n_w l $mos_l nf $inv2_n_fingers {*}$nmos_style]
+set inv3_p_cell  [magic::gencell_makecell sg13g2::sg13_lv_pmos w $inv3_p_w l $mos_l nf $inv3_p_fingers {*}$pmos_style]
+set inv3_n_cell  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $inv3_n_w l $mos_l nf $inv3_n_fingers {*}$nmos_style]
 set res_cell     [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l bar 0 guard 0 vias 0]
 set cap_cell     [magic::gencell_makecell sg13g2::cap_cmim w $cap_size l $cap_size]
 
@@ -192,13 +202,18 @@ set en_y         [expr {([lindex [nmos_gate_bar $nmos_y $footer_w] 1] + [lindex 
 
 set res_length   [expr {$res_l + 0.86}]
 set res_centre   [expr {$res_y + $res_w / 2.0}]
+set res_mid_centre [expr {$res_mid_y + $res_w / 2.0}]
 set gate_x       [expr {$res_x + 0.15}]
 set far_x        [expr {$res_x + $res_length - 0.15}]
+set mid_end_x    [nmos_strip $inv1_x 0]
 
-set inv2_n_x     [expr {$far_x + 0.8}]
+# taper beside the footer, its gates fed from stacks left of each pair
+set inv2_n_x     [expr {$en_x + 1.8}]
 set inv2_p_x     [expr {$inv2_n_x - 0.31}]
-set inv2_gate_y  [expr {([lindex [nmos_gate_bar $nmos_y $inv2_n_w] 0] + [lindex [pmos_gate_bar $right_pmos_y] 1]) / 2.0}]
-set cell_right   [expr {$inv2_p_x + [pmos_width $inv2_p_fingers] + 0.5}]
+set inv3_n_x     [expr {$inv2_p_x + [pmos_width $inv2_p_fingers] + 1.4}]
+set inv3_p_x     [expr {$inv3_n_x - 0.31}]
+set out_x        [expr {[nmos_strip $inv3_n_x $inv3_p_fingers] + 0.7}]
+set cell_right   [expr {max($res_x + $res_length + 0.45, $inv3_p_x + [pmos_width $inv3_p_fingers] + 0.5)}]
 
 set cap_side     [expr {$cap_size + 1.2}]
 set cap_y        [expr {$gate_y - $cap_side / 2.0}]
@@ -216,9 +231,9 @@ rect m1 $rail_left [expr {$vdd_rail_y - 0.3}] $cell_right [expr {$vdd_rail_y + 0
 set left_well_right [expr {max($inv1_p_x + [pmos_width $inv1_p_fingers], $hold_x + [pmos_width $hold_fingers])}]
 rect nwell $inv1_p_x [expr {$inv1_pmos_y + 0.06}] $hold_x $cell_top
 rect nwell $hold_x [expr {$hold_pmos_y + 0.06}] $left_well_right $cell_top
-rect nwell $inv2_p_x [expr {$right_pmos_y + 0.06}] [expr {$inv2_p_x + [pmos_width $inv2_p_fingers]}] $cell_top
+rect nwell $inv2_p_x [expr {$right_pmos_y + 0.06}] [expr {$inv3_p_x + [pmos_width $inv3_p_fingers]}] $cell_top
 well_tap [expr {$inv1_p_x + 1.9}] $vdd_rail_y
-well_tap [expr {$inv2_p_x + 1.45}] $vdd_rail_y
+well_tap [expr {$inv3_p_x + 1.45}] $vdd_rail_y
 
 # ------------------------------------------------------------------------------
 # Input coupling MIM and input pad
@@ -240,14 +255,19 @@ net_label gate m2 $gate_x $gate_y
 # ------------------------------------------------------------------------------
 
 place $res_cell $res_x $res_y 90
+place $res_cell $res_x $res_mid_y 90
 
 # gate end up to the gate stack
 via 1 $gate_x $res_centre
 rect m2 [expr {$gate_x - 0.15}] $res_centre [expr {$gate_x + 0.15}] $gate_y
 
-# far end up to the mid line
-stack $far_x $res_centre 1 4
-rect m4 [expr {$far_x - 0.2}] $res_centre [expr {$far_x + 0.2}] $mid_y
+# far ends joined
+rect m1 [expr {$far_x - 0.15}] $res_centre [expr {$far_x + 0.15}] $res_mid_centre
+
+# mid end over to the first inverter's outer drain strip
+rect m1 [expr {$gate_x - 0.15}] [expr {$res_mid_centre - 0.15}] [expr {$mid_end_x + 0.15}] [expr {$res_mid_centre + 0.15}]
+via 1 $mid_end_x $res_mid_centre 0.3 0.48
+rect m2 [expr {$mid_end_x - 0.1}] $res_mid_centre [expr {$mid_end_x + 0.1}] [nmos_centre $nmos_y $inv1_n_w]
 
 # ------------------------------------------------------------------------------
 # First inverter, footer and hold device
@@ -278,7 +298,7 @@ centred via2 $hold_drain $mid_y 0.2 0.26
 rect m3 [expr {[lindex $mid_links 0] - 0.1}] [expr {$mid_y - 0.25}] [expr {$hold_drain + 0.1}] [expr {$mid_y + 0.25}]
 set mid_via_x [expr {([lindex $mid_links end] + $hold_drain) / 2.0}]
 via 3 $mid_via_x $mid_y
-rect m4 [expr {$mid_via_x - 0.24}] [expr {$mid_y - 0.2}] [expr {$far_x + 0.2}] [expr {$mid_y + 0.2}]
+rect m4 [expr {$mid_via_x - 0.24}] [expr {$mid_y - 0.2}] [expr {$inv2_n_x - 0.8 + 0.2}] [expr {$mid_y + 0.2}]
 net_label mid m4 [expr {$mid_via_x + 2.0}] $mid_y
 
 # foot: the first inverter's source and the footer's drains on a Metal2 bar
@@ -313,34 +333,57 @@ rect m3 [expr {$en_x - 0.25}] $en_y [expr {$en_x + 0.25}] $cell_top
 port_label en m3 [expr {$en_x - 0.25}] [expr {$cell_top - 0.5}] [expr {$en_x + 0.25}] $cell_top 3
 
 # ------------------------------------------------------------------------------
-# Second inverter
+# Output taper
 # ------------------------------------------------------------------------------
 
-place $inv2_n_cell $inv2_n_x $nmos_y
-place $inv2_p_cell $inv2_p_x $right_pmos_y
-
-# gate: both bars joined, out to the mid stack over the resistor's far end
-rect m1 [expr {$far_x - 0.24}] [lindex [nmos_gate_bar $nmos_y $inv2_n_w] 0] \
-    [nmos_strip $inv2_n_x $inv2_n_fingers] [lindex [pmos_gate_bar $right_pmos_y] 1]
-stack $far_x $inv2_gate_y 1 4
-rect m4 [expr {$far_x - 0.2}] $mid_y [expr {$far_x + 0.2}] $inv2_gate_y
-
-# out: drains joined on Metal2, out on Metal3 to the right edge
-foreach j {0 2} {
-    set x [nmos_strip $inv2_n_x $j]
-    rect m2 [expr {$x - 0.1}] [expr {$nmos_y + $inv2_n_w}] [expr {$x + 0.1}] [expr {$right_pmos_y + 0.5}]
-    centred via2 $x $inv2_gate_y 0.2 0.26
+# Each inverter: gate bars joined and fed from a stack at its left, drains
+# joined on Metal2 and gathered on Metal3 at the gate height, sources to the
+# rails. Returns the gate height.
+proc inverter {n_cell p_cell n_x p_x n_w p_w n_fingers p_fingers} {
+    global nmos_y right_pmos_y rail_vss_y vdd_rail_y
+    place $n_cell $n_x $nmos_y
+    place $p_cell $p_x $right_pmos_y
+    set gate_y [expr {([lindex [nmos_gate_bar $nmos_y $n_w] 0] + [lindex [pmos_gate_bar $right_pmos_y] 1]) / 2.0}]
+    set stack_x [expr {$n_x - 0.8}]
+    rect m1 [expr {$stack_x - 0.24}] [lindex [nmos_gate_bar $nmos_y $n_w] 0] \
+        [nmos_strip $n_x $n_fingers] [lindex [pmos_gate_bar $right_pmos_y] 1]
+    for {set j 0} {$j <= $p_fingers} {incr j 2} {
+        set x [nmos_strip $n_x $j]
+        set bottom [expr {$j <= $n_fingers ? $nmos_y + $n_w : $gate_y - 0.25}]
+        rect m2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] [expr {$right_pmos_y + 0.5}]
+        centred via2 $x $gate_y 0.2 0.26
+    }
+    rect m3 [expr {[nmos_strip $n_x 0] - 0.1}] [expr {$gate_y - 0.25}] \
+        [expr {[nmos_strip $n_x [expr {$p_fingers - $p_fingers % 2}]] + 0.1}] [expr {$gate_y + 0.25}]
+    for {set j 1} {$j <= $n_fingers} {incr j 2} {
+        set x [nmos_strip $n_x $j]
+        rect m1 [expr {$x - 0.15}] $rail_vss_y [expr {$x + 0.15}] [expr {$nmos_y + 0.5}]
+    }
+    for {set j 1} {$j <= $p_fingers} {incr j 2} {
+        set x [pmos_strip $p_x $j]
+        rect m1 [expr {$x - 0.15}] [expr {$right_pmos_y + $p_w}] [expr {$x + 0.15}] $vdd_rail_y
+    }
+    return $gate_y
 }
-rect m3 [expr {[nmos_strip $inv2_n_x 0] - 0.1}] [expr {$inv2_gate_y - 0.25}] $cell_right [expr {$inv2_gate_y + 0.25}]
-port_label out m3 [expr {$cell_right - 0.5}] [expr {$inv2_gate_y - 0.25}] $cell_right [expr {$inv2_gate_y + 0.25}] 2
 
-# sources to the rails
-set x [nmos_strip $inv2_n_x 1]
-rect m1 [expr {$x - 0.15}] $rail_vss_y [expr {$x + 0.15}] [expr {$nmos_y + 0.5}]
-foreach j {1 3} {
-    set x [pmos_strip $inv2_p_x $j]
-    rect m1 [expr {$x - 0.15}] [expr {$right_pmos_y + $inv2_p_w}] [expr {$x + 0.15}] $vdd_rail_y
-}
+set inv2_y [inverter $inv2_n_cell $inv2_p_cell $inv2_n_x $inv2_p_x $inv2_n_w $inv2_p_w $inv2_n_fingers $inv2_p_fingers]
+set inv3_y [inverter $inv3_n_cell $inv3_p_cell $inv3_n_x $inv3_p_x $inv3_n_w $inv3_p_w $inv3_n_fingers $inv3_p_fingers]
+
+# mid down from its Metal4 line to the second inverter's gate
+set x [expr {$inv2_n_x - 0.8}]
+stack $x $inv2_y 1 4
+rect m4 [expr {$x - 0.2}] $mid_y [expr {$x + 0.2}] $inv2_y
+
+# drv from the second inverter's drains to the third's gate
+set x [expr {$inv3_n_x - 0.8}]
+stack $x $inv3_y 1 3
+rect m3 [expr {[nmos_strip $inv2_n_x 0] - 0.1}] [expr {$inv2_y - 0.25}] [expr {$x + 0.24}] [expr {$inv2_y + 0.25}]
+net_label drv m3 [expr {$x - 0.6}] $inv2_y
+
+# out up to the top edge
+rect m3 [nmos_strip $inv3_n_x 0] [expr {$inv3_y - 0.25}] [expr {$out_x + 0.25}] [expr {$inv3_y + 0.25}]
+rect m3 [expr {$out_x - 0.25}] [expr {$inv3_y - 0.25}] [expr {$out_x + 0.25}] $cell_top
+port_label out m3 [expr {$out_x - 0.25}] [expr {$cell_top - 0.5}] [expr {$out_x + 0.25}] $cell_top 2
 
 # ------------------------------------------------------------------------------
 # Supply ports
