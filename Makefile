@@ -111,9 +111,11 @@ layout_%:
 	test -s build/layout/$*/$*_magic.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*_magic.gds build/layout/$*.gds $* $(or $(RPPD_CELLS_$*),1)
 
-# PNG of the drawn core for the README
+# PNG of each drawn block for the README and the datasheet
 layout_png: layout
-	klayout -zz -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png -r layout/snapshot.py
+	for cell in $(LAYOUTS); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/snapshot.py || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Records made outside CI

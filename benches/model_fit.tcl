@@ -328,14 +328,19 @@ proc model_fit::fixture {header netlist vdd bias divider} {
         "xlln   lon       0         cparasitic  c=30f"
     if {$divider eq "real"} {
         lappend lines \
+            "* DIV8 and its dummy behind the isolation inverters, as in vco_macro" \
             "vmdv   lop       lop_div   0" \
-            "xdiv   lop_div   div8      vdd  0   vco_div8" \
+            "xisop  divclk    lop_div   vdd  0   sg13g2_inv_4" \
+            "xdiv   divclk    div8      vdd  0   vco_div8" \
             "xwdv   div8      0         cparasitic  c=5f" \
-            "xldv   div8_load div8      vdd  0   sg13g2_inv_1"
+            "xldv   div8_load div8      vdd  0   sg13g2_inv_1" \
+            "xison  dumclk    lon       vdd  0   sg13g2_inv_4" \
+            "xdum   dumclk    dumout    vdd  0   tspc_div2_fast"
     } else {
         lappend lines \
-            "* divider clock input as its AC-bench capacitance" \
-            "cdiv   lop       0         [format %.4g $divider]"
+            "* isolation inverters as their AC-bench capacitance" \
+            "cdiv   lop       0         [format %.4g $divider]" \
+            "cdum   lon       0         [format %.4g $divider]"
     }
     return [join $lines "\n"]
 }

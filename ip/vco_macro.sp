@@ -40,5 +40,7 @@ xcdb   vdd   vss   cap_cmim  w=60u l=60u
 xwlp   lop   vss   cparasitic  c=10f
 xwln   lon   vss   cparasitic  c=10f
 xwdv   div8  vss   cparasitic  c=5f
+xwdc   divclk  vss  cparasitic  c=3f
+xwdm   dumclk  vss  cparasitic  c=3f
 
 .ends vco_macro

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# snapshot.py   PNG of the drawn core for the documents
+# snapshot.py   PNG of a drawn block for the documents
 # ------------------------------------------------------------------------------
 # klayout -zz -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png -r layout/snapshot.py
 
