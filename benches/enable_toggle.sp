@@ -13,6 +13,11 @@ vco_macro enable toggle bench
 vtoggle en_toggle 0  pwl(0 {vsup_v} 8n {vsup_v} 8.1n 0 14n 0 14.1n {vsup_v})
 rtoggle en_toggle en 10
 
+* The tank rings down to nothing while EN is low, so the restart grows from
+* the tank's own thermal noise, seeded and sized as in the startup bench.
+* Without it the restart grew from the simulator's rounding residue.
+inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
+
 .save v(xdut.outp) v(xdut.outn) v(div8)
 
 .tran 3p 40n 0 3p

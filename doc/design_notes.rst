@@ -610,3 +610,134 @@ the first time point, and under the trapezoidal rule that switch rings. The
 transient now starts from its initial conditions, as the search deck does
 (section 6.9), and takes 4013 points at ss_hot. The model's frequency output
 and the transient's whole cycles agree there to 1 kHz.
+
+7. Drawn leaves
+===============
+
+The bias block, the LO buffer and both TSPC stages were drawn in Magic, each
+by its own script in layout/, and every row of the macro now runs on their
+extracted netlists with the core's. Figures before a fix come from
+``signoff sim`` runs with the block extracted at the corner named, and those
+after it from the run named in the README.
+
+7.1 Mirrored buses of the core
+------------------------------
+
+With gp's bus below gn's along the whole pair row, gn carried 23.3 fF of
+wiring against gp's 19.7 fF (18%), because only gn ran beside the outp bus.
+The gate and tank buses now change height at the axis, gp and outp low on the
+left and high on the right and gn and outn the mirror, and the pair's order is
+ABBA BAAB, so each half of the row is the mirror of the other with p and n
+exchanged. One gate bus and one tank bus cross on Metal3 between the middle
+instances' strips, the others on Metal5 with via arrays, which keeps both
+clear of the VTUNE line on Metal4 along the axis. The tank nodes then still
+differed by 1.9%, mostly through the VVAR line, which ran beside the bank's
+plates on one side only; a mirror of it now hangs from the VVAR stub on the
+other side. The extracted core reads 0.9% on the gates and 1.3% on the tank
+nodes.
+
+7.2 Buffer in one subcircuit
+----------------------------
+
+The buffer's three subcircuits (core, feedback, buffer) became one, because
+a drawn cell's flat netlist has no halves to instantiate. The buffer bench
+now copies vco_buffer out of the simulated netlist, finds the one rppd on
+the gate net and opens the loop at its other end. A strict search for a
+resistor between mid and gate would have refused the planted fault's netlist,
+so signoff would have read the row as not measured rather than missed.
+
+7.3 Buffer output at 3.5 GHz, ss_cold
+-------------------------------------
+
+With the divider behind its isolation inverter, the drawn first cut of the
+buffer drove LOP only from 0.05 to 0.78 V at 3.5 GHz, ss_cold, with a 40%
+duty, and the inverter's output never went low. On the schematic the output
+reached 0.89 V of 1.08 V. The second inverter could not drive the 30 fF pin
+load, 10 fF of wire, 14 fF for the planned quadrature clock input and the
+inverter, and enlarging it loaded mid, whose 80 um line to the far end of
+the straight feedback resistor already carried 9.4 fF. The resistor is now
+two 40 um segments side by side, joined at their far ends, so both ends lie
+at the first inverter (mid 4.5 fF), and mid drives a small inverter and a
+large one (4.5/2.8 um, then 12/8.4 um). LOP swings rail to rail with a 50%
+duty at ss_cold on the extracted buffer, the loop's margin rose to 70 to
+76 deg, and two buffers draw about 1.0 mW at tt, over the plan's 0.8 mW. The
+output is now held high, not low, while EN is low. The planted fault moves
+with it to the second inverter's output, where the loop still latches.
+
+Smaller failures of the first cut: the 0.5 um hold pMOS's source strip failed
+the Metal2 minimum area, and Metal2 on every source strip beside a drain
+raised the supply current by 13%, so sources stay on Metal1. Contacts over
+the middle half of the first inverter's fingers cut its gate-to-mid coupling,
+which the inverter's gain multiplies at the tank, from 0.63 to 0.43 fF.
+
+7.4 Bias block
+--------------
+
+Magic places an rppd cell by its poly box, so every resistor of the first
+cut landed 0.2 um left and 0.18 um low of where the script meant, which
+opened the foot net at xrl's top contact. The selector's output bar missed
+the nMOS's outer strip, so LVS counted 66 nMOS against 38, and the well-tap
+Metal1 of the selector wells stopped 0.4 um short of its rail. 0.48 um via
+pads on 0.3 um bars left 60 Metal2 notches. All were mended in the script.
+The string's dummy segments have both ends and the body on VSS, which LVS
+drops, so the schematic holds no instance for them.
+
+The bias bench's gate settling, from the enable edge until the far end of
+the gate network stays within 2% of its final level, reads 7.5 to 12 ns at
+the four corners, on the schematic and the drawn block alike (5% apart),
+against the plan's 2 ns for R_gate x C_gate alone. The figure holds the tap's
+droop and its recovery through the string, not only the gate network's time
+constant. It is no row, and the start-up and restart rows it feeds are met.
+
+7.5 TSPC stages
+---------------
+
+The first drawn cut of the TSPC stages, with a wiring channel between the
+device rows, put 5.6, 4.5 and 2.7 fF on q, y and x, with 1.5 fF from q to
+clk, against gate loads of a few fF. The first stage then divided by 3 at
+3.5 GHz at ss_hot and ss_cold, and the macro's function bench failed there
+at 2.75 GHz. The stages were redrawn as compact cells, pMOS under VDD over
+nMOS over VSS, with one gate line for each net a pMOS and an nMOS share, the
+series pairs on shared diffusion with no contact, and contacts on dynamic
+nodes over the half of each strip next to the channel. The wiring is now
+1.2 to 2.1 fF on each dynamic node and 0.3 fF from q to clk. Shared
+diffusion needs one width for each series pair, so xp1a went to 3.0 um and
+xn2a and xn2b to 1.2 um. With the buffer of section 7.3 the drawn chain
+divides up to 3.8 GHz at ss_cold, 8% above the row's 3.5 GHz, and 3.9 GHz
+divides irregularly.
+
+sg13g2_inv_2 is too weak as the isolation inverter and inv_8 is no faster
+than inv_4, so the macro uses inv_4. The kit's buffer cells never switched,
+because their small first stage trips above LOP's swing.
+
+7.6 Noise bench operating point
+-------------------------------
+
+The noise bench's last operating point, the tank alone with EN low, started
+from the harness's guess for EN high, and Newton drove the head and feedback
+resistors past 1e10 V (the rppd model's vmax warning) before gmin stepping
+found the point. Guesses for the tap, the drains and the buffer inputs keep
+every operating point of the bench free of the warning.
+
+7.7 Stale model cards
+---------------------
+
+The logic bench reads the model cards committed in model/corners, while the
+model and trim benches fit fresh ones. After the core's buses were mirrored
+and the buffer merged, the committed tt card gave 3.0 MHz more than the fresh
+fit at code 0. The trim bench now sweeps the committed card at its corner and
+prints its largest difference from its own fit at codes 0, 8 and 15, held by
+the own row model_cards at 1 MHz, and ``make trim`` refreshed the cards.
+
+7.8 Restart with no noise
+-------------------------
+
+The enable toggle bench held no noise source, and the restart after EN had
+been low for 6 ns grew from whatever the simulator left in the tank. With the
+mirrored core the tank rang down to exactly nothing at ss_cold, the restart
+began 10 ns after the edge, and the record ended before the envelope settled
+within 2%, so the row read no figure. The varactor bias, pushed up by 0.1 V
+through the coupling MIMs while the tap sat at VDD, was still recovering in
+that window. The bench now injects the tank's seeded thermal noise, as the
+startup bench does, and the restart takes 15.5 ns at ss_cold and 15.4 ns at
+ss_hot.
