@@ -34,8 +34,12 @@ riref  iref      0        100meg
 
 * Newton starts the current-fed string from 0 V, where its replica diode is off
 * and IREF is driven far above the supply. The guess starts the bias nodes near
-* their level at every corner.
+* their level at every corner, and the tank and the self-biased buffer inputs
+* near theirs, which spares the operating point a round of gmin stepping.
 .nodeset v(iref)=0.8 v(xdut.vc1)=0.75 v(xdut.vc2)=0.75 v(xdut.vvar)=0.72
++ v(xdut.tap)={vsup_v - 0.35} v(xdut.outp)={vsup_v - 0.35} v(xdut.outn)={vsup_v - 0.35}
++ v(xdut.xbufp.gate)={0.5*vsup_v} v(xdut.xbufp.mid)={0.5*vsup_v}
++ v(xdut.xbufn.gate)={0.5*vsup_v} v(xdut.xbufn.mid)={0.5*vsup_v}
 
 * ------------------------------------------------------------------------------
 * Pins

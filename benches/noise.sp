@@ -16,13 +16,6 @@ vco_macro phase noise estimate
 
 .include harness.sp
 
-* The tank-alone run starts its operating point with EN low, where the
-* harness's guess leaves the tap, the drains and the buffer inputs far from
-* their levels, and Newton wandered above 1e10 V on the head and feedback
-* resistors before gmin stepping found the point. These guesses hold it near.
-.nodeset v(xdut.tap)=0.9 v(xdut.outp)=0.9 v(xdut.outn)=0.9
-+ v(xdut.xbufp.gate)=0.6 v(xdut.xbufp.mid)=0.6 v(xdut.xbufn.gate)=0.6 v(xdut.xbufn.mid)=0.6
-
 * test current across the drains, open in the transient
 itest  xdut.outp xdut.outn dc 0 ac 1
 

@@ -716,8 +716,10 @@ because their small first stage trips above LOP's swing.
 The noise bench's last operating point, the tank alone with EN low, started
 from the harness's guess for EN high, and Newton drove the head and feedback
 resistors past 1e10 V (the rppd model's vmax warning) before gmin stepping
-found the point. Guesses for the tap, the drains and the buffer inputs keep
-every operating point of the bench free of the warning.
+found the point. Guesses for the tap, the drains and the buffer inputs, now
+in the harness for every macro bench, keep every operating point of the
+bench free of the warning. They also spare each macro run's first operating
+point a round of gmin stepping, about 8 s of a 34 s function run at tt.
 
 7.7 Stale model cards
 ---------------------
