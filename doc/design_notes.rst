@@ -682,6 +682,18 @@ pads on 0.3 um bars left 60 Metal2 notches. All were mended in the script.
 The string's dummy segments have both ends and the body on VSS, which LVS
 drops, so the schematic holds no instance for them.
 
+Magic extracts every gate finger as a device of its own, so the first drawn
+block held 324 transistors against the schematic's 73, and every macro run
+simulated them: the function bench at tt took 53 s against 30 s with the
+bias on its schematic. The selectors, EN switches and replica are static,
+and their speed does not depend on the finger count, so each is now drawn
+as one finger of its full width (10 um for each selector device, 20 um for
+the EN switch pMOS), and the extracted block holds 73 devices. One 4 um
+replica finger needs 14 mV less gate voltage at 50 uA than two fingers of
+2 um, which lowered every tap by that much and slowed the start-up at ss_hot
+from 20.7 to 23.7 ns. The lift resistor xrl went from 5.35 to 6.4 um
+(1.73 kohm), which holds VC at 0.659 V at tt as before.
+
 The bias bench's gate settling, from the enable edge until the far end of
 the gate network stays within 2% of its final level, reads 7.5 to 12 ns at
 the four corners, on the schematic and the drawn block alike (5% apart),

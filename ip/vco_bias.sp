@@ -32,8 +32,10 @@ xrt1   tap1    tap0    vss  rppd  w=4u l=2.2u  b=0
 * follows the pair's threshold over process and temperature. A plain rppd
 * string moves VC against the threshold (low at ss, high at ff), which stops
 * the start-up at ss_cold and collapses the tap at ff_cold.
-xrl    tap0    foot    vss  rppd  w=1u l=5.35u b=0     ; 1.45 kohm, VC above the replica
-xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u ng=2   ; 0.55 V at 50 uA, tt
+* One 4 um replica finger needs 14 mV less than two 2 um fingers at 50 uA, so
+* xrl is 1.05 um longer than with the split replica, which holds VC at 0.659 V.
+xrl    tap0    foot    vss  rppd  w=1u l=6.4u b=0      ; 1.73 kohm, VC above the replica
+xmd    foot    foot    vss  vss   sg13_lv_nmos  w=4u l=0.13u        ; 0.54 V at 50 uA, tt, one finger as it carries DC only
 
 * ------------------------------------------------------------------------------
 * VVAR
@@ -72,74 +74,77 @@ xi4p   enbuf  enb    vdd  vdd  sg13_lv_pmos  w=4u l=0.13u
 * VVAR rather than VDD, which lowers their threshold at the mid-rail taps and
 * still keeps every junction reversed. The 1.5 kohm per stage stays small beside
 * the 1.7 kohm and replica under the taps, which set the recovery after enable.
+* Every selector and EN switch is drawn as one finger of its full width, so
+* that the extracted block holds one device for each instance here. They are
+* static, and only their total width (on-resistance) and capacitance count.
 
 * VC1, bit 0
-xa00n  tap0      t0b   vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; 0.5 um has the lower Vth here
-xa00p  tap0      t0    vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5   ; with the nMOS, 1.5 kohm at ss_cold
-xa01n  tap1      t0    vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa01p  tap1      t0b   vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa02n  tap2      t0b   vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa02p  tap2      t0    vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa03n  tap3      t0    vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa03p  tap3      t0b   vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa04n  tap4      t0b   vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa04p  tap4      t0    vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa05n  tap5      t0    vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa05p  tap5      t0b   vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa06n  tap6      t0b   vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa06p  tap6      t0    vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa07n  tap7      t0    vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa07p  tap7      t0b   vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa00n  tap0      t0b   vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u         ; 0.5 um has the lower Vth here
+xa00p  tap0      t0    vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u        ; with the nMOS, 1.5 kohm at ss_cold
+xa01n  tap1      t0    vc1_pair0 vss   sg13_lv_nmos  w=10u l=0.5u
+xa01p  tap1      t0b   vc1_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa02n  tap2      t0b   vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u
+xa02p  tap2      t0    vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa03n  tap3      t0    vc1_pair1 vss   sg13_lv_nmos  w=10u l=0.5u
+xa03p  tap3      t0b   vc1_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa04n  tap4      t0b   vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u
+xa04p  tap4      t0    vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa05n  tap5      t0    vc1_pair2 vss   sg13_lv_nmos  w=10u l=0.5u
+xa05p  tap5      t0b   vc1_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa06n  tap6      t0b   vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u
+xa06p  tap6      t0    vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa07n  tap7      t0    vc1_pair3 vss   sg13_lv_nmos  w=10u l=0.5u
+xa07p  tap7      t0b   vc1_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * VC1, bit 1
-xa10n  vc1_pair0 t1b   vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa10p  vc1_pair0 t1    vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa11n  vc1_pair1 t1    vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa11p  vc1_pair1 t1b   vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa12n  vc1_pair2 t1b   vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa12p  vc1_pair2 t1    vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa13n  vc1_pair3 t1    vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa13p  vc1_pair3 t1b   vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa10n  vc1_pair0 t1b   vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u
+xa10p  vc1_pair0 t1    vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa11n  vc1_pair1 t1    vc1_quad0 vss   sg13_lv_nmos  w=10u l=0.5u
+xa11p  vc1_pair1 t1b   vc1_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa12n  vc1_pair2 t1b   vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u
+xa12p  vc1_pair2 t1    vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xa13n  vc1_pair3 t1    vc1_quad1 vss   sg13_lv_nmos  w=10u l=0.5u
+xa13p  vc1_pair3 t1b   vc1_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * VC1, bit 2
-xa20n  vc1_quad0 t2b   vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa20p  vc1_quad0 t2    vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xa21n  vc1_quad1 t2    vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xa21p  vc1_quad1 t2b   vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xa20n  vc1_quad0 t2b   vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u
+xa20p  vc1_quad0 t2    vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u
+xa21n  vc1_quad1 t2    vc1_tap   vss   sg13_lv_nmos  w=10u l=0.5u
+xa21p  vc1_quad1 t2b   vc1_tap   vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * VC2, bit 0
-xb00n  iref      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb00p  iref      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb01n  tap7      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb01p  tap7      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb02n  tap6      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb02p  tap6      t0    vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb03n  tap5      t0    vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb03p  tap5      t0b   vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb04n  tap4      t0b   vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb04p  tap4      t0    vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb05n  tap3      t0    vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb05p  tap3      t0b   vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb06n  tap2      t0b   vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb06p  tap2      t0    vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb07n  tap1      t0    vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb07p  tap1      t0b   vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb00n  iref      t0b   vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u
+xb00p  iref      t0    vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb01n  tap7      t0    vc2_pair0 vss   sg13_lv_nmos  w=10u l=0.5u
+xb01p  tap7      t0b   vc2_pair0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb02n  tap6      t0b   vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u
+xb02p  tap6      t0    vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb03n  tap5      t0    vc2_pair1 vss   sg13_lv_nmos  w=10u l=0.5u
+xb03p  tap5      t0b   vc2_pair1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb04n  tap4      t0b   vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u
+xb04p  tap4      t0    vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb05n  tap3      t0    vc2_pair2 vss   sg13_lv_nmos  w=10u l=0.5u
+xb05p  tap3      t0b   vc2_pair2 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb06n  tap2      t0b   vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u
+xb06p  tap2      t0    vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb07n  tap1      t0    vc2_pair3 vss   sg13_lv_nmos  w=10u l=0.5u
+xb07p  tap1      t0b   vc2_pair3 vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * VC2, bit 1
-xb10n  vc2_pair0 t1b   vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb10p  vc2_pair0 t1    vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb11n  vc2_pair1 t1    vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb11p  vc2_pair1 t1b   vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb12n  vc2_pair2 t1b   vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb12p  vc2_pair2 t1    vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb13n  vc2_pair3 t1    vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb13p  vc2_pair3 t1b   vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb10n  vc2_pair0 t1b   vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u
+xb10p  vc2_pair0 t1    vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb11n  vc2_pair1 t1    vc2_quad0 vss   sg13_lv_nmos  w=10u l=0.5u
+xb11p  vc2_pair1 t1b   vc2_quad0 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb12n  vc2_pair2 t1b   vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u
+xb12p  vc2_pair2 t1    vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u
+xb13n  vc2_pair3 t1    vc2_quad1 vss   sg13_lv_nmos  w=10u l=0.5u
+xb13p  vc2_pair3 t1b   vc2_quad1 vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * VC2, bit 2
-xb20n  vc2_quad0 t2b   vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb20p  vc2_quad0 t2    vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
-xb21n  vc2_quad1 t2    vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xb21p  vc2_quad1 t2b   vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u ng=5
+xb20n  vc2_quad0 t2b   vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u
+xb20p  vc2_quad0 t2    vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u
+xb21n  vc2_quad1 t2    vc2_tap   vss   sg13_lv_nmos  w=10u l=0.5u
+xb21p  vc2_quad1 t2b   vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u
 
 * ------------------------------------------------------------------------------
 * Decoupling and enable switches
@@ -162,13 +167,13 @@ xcb4   vc2_tap  vss  cap_cmim  w=50u l=50u
 xcb5   vc2_tap  vss  cap_cmim  w=50u l=50u
 
 * VC1 switch and pull-down
-xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5   ; as a selector stage
-xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10  ; discharges the bypass within a few ns
+xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u         ; as a selector stage
+xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u        ; discharges the bypass within a few ns
 xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u        ; empties bypass and gates in about 2 ns, so EN low stops the pair
 
 * VC2 switch and pull-down
-xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u  ng=5
-xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=20u l=0.13u ng=10
+xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u
+xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=20u l=0.13u
 xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u
 
 * switch bypass

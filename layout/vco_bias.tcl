@@ -11,18 +11,18 @@
 
 set seg_w           4.0
 set seg_l           2.2
-set lift_l          5.35
+set lift_l          6.4
 set var_res_l       3.6
 set narrow_res_w    1.0
 
-set sel_finger_w    2.0
+# Every switch is one finger of its full width, so that the extracted block
+# holds one device for each in the schematic.
+set sel_w           10.0
 set sel_n_l         0.5
 set sel_p_l         0.13
-set sel_fingers     5
-set switch_p_fingers 10
+set switch_p_w      20.0
 
-set replica_finger_w 2.0
-set replica_fingers 2
+set replica_w       4.0
 set pull_w          4.0
 
 set tap_cap         50.0
@@ -39,11 +39,11 @@ set cap_gap         4.0
 
 set tg_pitch        7.6
 set tree_x0         -85.0    ;# left tree, level 0, first gate
-set row_pitch       13.0
-set level0_y        131.0
-set string_y        131.5
-set tap_line_y0     120.0    ;# tap0 line; tap k sits 1 um higher per step
-set inv_y           144.0
+set row_pitch       29.0
+set level0_y        73.0
+set string_y        73.5
+set tap_line_y0     62.0     ;# tap0 line; tap k sits 1 um higher per step
+set inv_y           86.0
 set vss_rail_x      92.0
 set vvar_rail_x     90.5
 set pin_x           6.0      ;# vc1 and vc2 pins, each side of the axis
@@ -145,11 +145,11 @@ units microns
 set mos_style {topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0}
 set res_style {bar 0 guard 0 vias 0}
 
-set sel_n_cell    [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sel_finger_w l $sel_n_l nf $sel_fingers {*}$mos_style]
-set sel_p_cell    [magic::gencell_makecell sg13g2::sg13_lv_pmos w $sel_finger_w l $sel_p_l nf $sel_fingers {*}$mos_style]
-set switch_p_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $sel_finger_w l $sel_p_l nf $switch_p_fingers {*}$mos_style]
+set sel_n_cell    [magic::gencell_makecell sg13g2::sg13_lv_nmos w $sel_w l $sel_n_l nf 1 {*}$mos_style]
+set sel_p_cell    [magic::gencell_makecell sg13g2::sg13_lv_pmos w $sel_w l $sel_p_l nf 1 {*}$mos_style]
+set switch_p_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w $switch_p_w l $sel_p_l nf 1 {*}$mos_style]
 set pull_cell     [magic::gencell_makecell sg13g2::sg13_lv_nmos w $pull_w l 0.13 nf 1 {*}$mos_style]
-set replica_cell  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $replica_finger_w l 0.13 nf $replica_fingers {*}$mos_style]
+set replica_cell  [magic::gencell_makecell sg13g2::sg13_lv_nmos w $replica_w l 0.13 nf 1 {*}$mos_style]
 foreach width {1.0 2.0} {
     set inv_n_cell($width) [magic::gencell_makecell sg13g2::sg13_lv_nmos w $width l 0.13 nf 1 {*}$mos_style]
     set inv_p_cell($width) [magic::gencell_makecell sg13g2::sg13_lv_pmos w [expr {2 * $width}] l 0.13 nf 1 {*}$mos_style]
@@ -178,12 +178,23 @@ set level_y(0) $level0_y
 set level_y(1) [expr {$level0_y + $row_pitch}]
 set level_y(2) [expr {$level0_y + 2 * $row_pitch}]
 set switch_y   [expr {$level0_y + 3 * $row_pitch}]
-set vvar_line_y    [expr {$switch_y + 10.8}]
-set tap_stack_y    [expr {$switch_y + 12.5}]
+
+# heights in a row: nMOS at y, output bar, pMOS on the well, top bar, well tap
+proc out_bar {y} { global sel_w; return [expr {$y + $sel_w + 1.0}] }
+proc p_base {y} { global sel_w; return [expr {$y + $sel_w + 1.2}] }
+proc top_bar {y p_h} { return [expr {[p_base $y] + $p_h + 0.95}] }
+proc well_tap_y {y p_h} { return [expr {[p_base $y] + $p_h + 1.8}] }
 
 # gate lines of a row, Metal4
-proc line_a {y} { return [expr {$y + 8.4}] }
-proc line_b {y} { return [expr {$y + 9.4}] }
+proc line_a {y {p_h ""}} {
+    global sel_w
+    if {$p_h eq ""} { set p_h $sel_w }
+    return [expr {[p_base $y] + $p_h + 3.2}]
+}
+proc line_b {y {p_h ""}} { return [expr {[line_a $y $p_h] + 1.0}] }
+
+set vvar_line_y    [expr {[line_b $switch_y $switch_p_w] + 1.4}]
+set tap_stack_y    [expr {$vvar_line_y + 1.7}]
 
 proc tap_line {k} {
     global tap_line_y0
@@ -193,87 +204,83 @@ proc tap_line {k} {
 # ------------------------------------------------------------------------------
 # Transmission gate
 # ------------------------------------------------------------------------------
-# nMOS below, pMOS above on the row's well. Local u is x mirrored by side,
-# so the two gates of a pair face each other and meet on their output bar
-# (Metal2, out to u = out_end). The input joins both devices on a Metal3 line
-# at u = -0.9. Gate pickups: nMOS at u = -3.0, pMOS at u = +3.0 (+3.3 for the
-# switch).
+# nMOS below, pMOS above on the row's well, each a single finger with its
+# source strip at u < 0. Local u is x mirrored by side, so the two gates of a
+# pair face each other and meet on their output bar (Metal2, out to
+# u = out_end). The input joins both devices on a Metal3 line at u = -0.9.
+# Gate pickups: nMOS at u = -3.0, pMOS at u = +3.0.
 
 proc tg {cx y side wide out_end n_line p_line} {
-    global sel_n_cell sel_p_cell switch_p_cell
+    global sel_n_cell sel_p_cell switch_p_cell sel_w switch_p_w
     set u_x [list apply {{cx side u} {expr {$cx + $side * $u}}} $cx $side]
+    set p_h [expr {$wide ? $switch_p_w : $sel_w}]
+    set y_p [p_base $y]
+    set y_out [out_bar $y]
+    set y_top [top_bar $y $p_h]
 
-    place $sel_n_cell [expr {$cx - 2.35}] $y
-    if {$wide} {
-        set p_half 3.01
-        set p_first -2.55
-        set p_count 11
-        set p_pick 3.3
-        place $switch_p_cell [expr {$cx - $p_half}] [expr {$y + 3.2}]
-    } else {
-        set p_half 1.735
-        set p_first -1.275
-        set p_count 6
-        set p_pick 3.0
-        place $sel_p_cell [expr {$cx - $p_half}] [expr {$y + 3.2}]
-    }
+    place $sel_n_cell [expr {$cx - 0.59}] $y
+    place [expr {$wide ? $switch_p_cell : $sel_p_cell}] [expr {$cx - 0.715}] $y_p
 
-    # nMOS strips: even ones down to the input bar, odd ones up to the output bar
-    for {set j 0} {$j < 6} {incr j} {
-        set x [{*}$u_x [expr {-2.2 + 0.88 * $j}]]
-        if {$j % 2 == 0} {
-            rect m2 [expr {$x - 0.1}] [expr {$y - 0.9}] [expr {$x + 0.1}] [expr {$y + 0.3}]
-        } else {
-            rect m2 [expr {$x - 0.1}] [expr {$y + 2.0}] [expr {$x + 0.1}] [expr {$y + 3.15}]
-        }
-    }
-    rect m2 [{*}$u_x -2.3] [expr {$y - 0.9}] [{*}$u_x 1.42] [expr {$y - 0.6}]
+    # nMOS: source down to the input bar, drain up to the output bar
+    set x [{*}$u_x -0.44]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.9}] [expr {$x + 0.1}] [expr {$y + 0.3}]
+    rect m2 [{*}$u_x -1.14] [expr {$y - 0.9}] [{*}$u_x -0.34] [expr {$y - 0.6}]
+    set x [{*}$u_x 0.44]
+    rect m2 [expr {$x - 0.1}] [expr {$y + $sel_w}] [expr {$x + 0.1}] [expr {$y_out + 0.15}]
 
-    # pMOS strips: odd ones down to the output bar, even ones up to the top bar
-    for {set j 0} {$j < $p_count} {incr j} {
-        set x [{*}$u_x [expr {$p_first + 0.51 * $j}]]
-        if {$j % 2 == 1} {
-            rect m2 [expr {$x - 0.1}] [expr {$y + 2.85}] [expr {$x + 0.1}] [expr {$y + 3.7}]
-        } else {
-            rect m2 [expr {$x - 0.1}] [expr {$y + 5.3}] [expr {$x + 0.1}] [expr {$y + 6.3}]
-        }
-    }
-    set p_last_even [expr {$p_first + 1.02 * (($p_count - 1) / 2)}]
-    rect m2 [{*}$u_x [expr {$p_first - 0.1}]] [expr {$y + 6.0}] [{*}$u_x [expr {$p_last_even + 0.1}]] [expr {$y + 6.3}]
-    rect m2 [{*}$u_x [expr {min($p_first + 0.41, -1.42)}]] [expr {$y + 2.85}] [{*}$u_x $out_end] [expr {$y + 3.15}]
+    # pMOS: drain down to the output bar, source up to the top bar
+    set x [{*}$u_x 0.255]
+    rect m2 [expr {$x - 0.1}] [expr {$y_out - 0.15}] [expr {$x + 0.1}] [expr {$y_p + 0.4}]
+    set x [{*}$u_x -0.255]
+    rect m2 [expr {$x - 0.1}] [expr {$y_p + $p_h}] [expr {$x + 0.1}] [expr {$y_top + 0.15}]
+    rect m2 [{*}$u_x -1.14] [expr {$y_top - 0.15}] [{*}$u_x -0.155] [expr {$y_top + 0.15}]
+    rect m2 [{*}$u_x 0.155] [expr {$y_out - 0.15}] [{*}$u_x $out_end] [expr {$y_out + 0.15}]
 
     # input line through both bars
     set in_x [{*}$u_x -0.9]
-    rect m3 [expr {$in_x - 0.15}] [expr {$y - 0.99}] [expr {$in_x + 0.15}] [expr {$y + 6.39}]
+    rect m3 [expr {$in_x - 0.15}] [expr {$y - 0.99}] [expr {$in_x + 0.15}] [expr {$y_top + 0.24}]
     via 2 $in_x [expr {$y - 0.75}] 0.48 0.3
-    via 2 $in_x [expr {$y + 6.15}] 0.48 0.3
+    via 2 $in_x $y_top 0.48 0.3
 
     # gate pickups up to the row's lines
+    set gate_y [expr {$y + $sel_w + 0.4}]
     set x [{*}$u_x -3.0]
-    rect m1 [{*}$u_x -3.24] [expr {$y + 2.32}] [{*}$u_x -2.2] [expr {$y + 2.48}]
-    via 1 $x [expr {$y + 2.4}]
-    via 2 $x [expr {$y + 2.4}]
-    drop $x [expr {$y + 2.4}] $n_line
+    rect m1 [{*}$u_x -3.24] [expr {$gate_y - 0.08}] [{*}$u_x -0.2] [expr {$gate_y + 0.08}]
+    via 1 $x $gate_y
+    via 2 $x $gate_y
+    drop $x $gate_y $n_line
 
-    set x [{*}$u_x $p_pick]
-    rect m1 [{*}$u_x [expr {-$p_first}]] [expr {$y + 5.65}] [{*}$u_x [expr {$p_pick + 0.24}]] [expr {$y + 5.81}]
-    via 1 $x [expr {$y + 5.73}]
-    via 2 $x [expr {$y + 5.73}]
-    drop $x [expr {$y + 5.73}] $p_line
+    set gate_y [expr {$y_p + $p_h + 0.53}]
+    set x [{*}$u_x 3.0]
+    rect m1 [{*}$u_x 0.0] [expr {$gate_y - 0.08}] [{*}$u_x 3.24] [expr {$gate_y + 0.08}]
+    via 1 $x $gate_y
+    via 2 $x $gate_y
+    drop $x $gate_y $p_line
+
+    # The switch pMOS reaches more than 20 um below the row's well tap, so a
+    # second tap runs beside it for LU.a.
+    if {$wide} {
+        set x [{*}$u_x -2.0]
+        set y_tap [well_tap_y $y $p_h]
+        rect nsd [expr {$x - 0.3}] [expr {$y_p + 0.4}] [expr {$x + 0.3}] [expr {$y_tap + 0.3}]
+        rect nsc [expr {$x - 0.15}] [expr {$y_p + 0.55}] [expr {$x + 0.15}] [expr {$y_tap - 0.15}]
+        rect m1 [expr {$x - 0.2}] [expr {$y_p + 0.5}] [expr {$x + 0.2}] $y_tap
+    }
 
     return $in_x
 }
 
 # Well and tie of one row side, from x_inner to x_outer; side is the sign of
 # the outer edge, where the rails are
-proc row_frame {y x_inner x_outer side} {
+proc row_frame {y x_inner x_outer side p_h} {
     global vss_rail_x vvar_rail_x
     set vss_x  [expr {$side * $vss_rail_x}]
     set vvar_x [expr {$side * $vvar_rail_x}]
-    rect nwell $x_inner [expr {$y + 3.2}] $x_outer [expr {$y + 7.6}]
-    well_tap [expr {min($x_inner, $x_outer) + 0.4}] [expr {max($x_inner, $x_outer) - 0.4}] [expr {$y + 7.0}]
-    rect m1 [expr {$x_outer - $side * 0.4}] [expr {$y + 6.8}] [expr {$vvar_x + $side * 0.3}] [expr {$y + 7.2}]
-    stack $vvar_x [expr {$y + 7.0}] 1 3
+    set y_tap [well_tap_y $y $p_h]
+    rect nwell $x_inner [p_base $y] $x_outer [expr {$y_tap + 0.6}]
+    well_tap [expr {min($x_inner, $x_outer) + 0.4}] [expr {max($x_inner, $x_outer) - 0.4}] $y_tap
+    rect m1 [expr {$x_outer - $side * 0.4}] [expr {$y_tap - 0.2}] [expr {$vvar_x + $side * 0.3}] [expr {$y_tap + 0.2}]
+    stack $vvar_x $y_tap 1 3
     tie $x_inner [expr {$y - 1.9}] $x_outer [expr {$y - 1.5}]
     rect m1 $x_outer [expr {$y - 1.9}] [expr {$vss_x + $side * 0.3}] [expr {$y - 1.5}]
     stack $vss_x [expr {$y - 1.7}] 1 3
@@ -312,13 +319,13 @@ foreach tree {-1 1} {
     }
     set edge [expr {$mirror * ([lindex $level0_gate 0] - 3.6)}]
     set inner [expr {$mirror * ([lindex $level0_gate 7] + 3.6)}]
-    row_frame $y $inner $edge $outward
+    row_frame $y $inner $edge $outward $sel_w
 
     # levels 1 and 2, then the switch
     set nodes $mid
     foreach level {1 2} {
         set y $level_y($level)
-        set below [expr {$level_y([expr {$level - 1}]) + 3.0}]
+        set below [out_bar $level_y([expr {$level - 1}])]
         set next {}
         set count [llength $nodes]
         for {set j 0} {$j < $count} {incr j 2} {
@@ -338,7 +345,7 @@ foreach tree {-1 1} {
             }
             lappend next $meet
         }
-        row_frame $y $last_edge $first_edge $outward
+        row_frame $y $last_edge $first_edge $outward $sel_w
         set nodes $next
     }
 
@@ -349,32 +356,33 @@ foreach tree {-1 1} {
     set cx [expr {$tap_node + 0.9 * $side}]
     set pull_x [expr {$cx + $side * 7.6}]               ;# pull-down centre
     set out_end [expr {abs($pull_x - 0.255 * $side - $cx) + 0.1}]
-    set in_x [tg $cx $y $side 1 $out_end [line_b $y] [line_a $y]]
-    set below [expr {$level_y(2) + 3.0}]
+    set in_x [tg $cx $y $side 1 $out_end [line_b $y $switch_p_w] [line_a $y $switch_p_w]]
+    set below [out_bar $level_y(2)]
     rect m3 [expr {$in_x - 0.15}] [expr {$below - 0.24}] [expr {$in_x + 0.15}] [expr {$y - 0.9}]
     via 2 $in_x $below 0.48 0.3
 
-    # pull-down: drain on the output bar, source to the tie, gate to enb
-    place $pull_cell [expr {$pull_x - 0.405}] $y
+    # pull-down: drain across the output bar, source to the tie, gate to enb
+    set pull_y [expr {[out_bar $y] - 3.5}]
+    place $pull_cell [expr {$pull_x - 0.405}] $pull_y
     set source_x [expr {$pull_x + 0.255 * $side}]
-    rect m1 [expr {$source_x - 0.15}] [expr {$y - 1.7}] [expr {$source_x + 0.15}] [expr {$y + 0.4}]
-    rect m1 [expr {$pull_x - 0.24}] [expr {$y + 4.32}] [expr {$pull_x + 0.24}] [expr {$y + 5.44}]
-    via 1 $pull_x [expr {$y + 5.2}]
-    via 2 $pull_x [expr {$y + 5.2}]
-    drop $pull_x [expr {$y + 5.2}] [line_a $y]
+    rect m1 [expr {$source_x - 0.15}] [expr {$y - 1.7}] [expr {$source_x + 0.15}] [expr {$pull_y + 0.4}]
+    rect m1 [expr {$pull_x - 0.24}] [expr {$pull_y + 4.32}] [expr {$pull_x + 0.24}] [expr {$pull_y + 5.44}]
+    via 1 $pull_x [expr {$pull_y + 5.2}]
+    via 2 $pull_x [expr {$pull_y + 5.2}]
+    drop $pull_x [expr {$pull_y + 5.2}] [line_a $y $switch_p_w]
 
     # switch output (VC1 or VC2) into the bypass MIM's bottom plate
     set plate_x [expr {$cx + $side * 5.7}]
-    stack $plate_x [expr {$y + 3.0}] 2 5
+    stack $plate_x [out_bar $y] 2 5
 
     # the tap node up through the MIM level to TopMetal2
-    rect m3 [expr {$in_x - 0.15}] [expr {$y + 6.0}] [expr {$in_x + 0.15}] [expr {$tap_stack_y + 0.24}]
+    rect m3 [expr {$in_x - 0.15}] [top_bar $y $switch_p_w] [expr {$in_x + 0.15}] [expr {$tap_stack_y + 0.24}]
     stack $in_x $tap_stack_y 3 7
     set tap_stack_x($tree) $in_x
 
     set edge [expr {$pull_x - $mirror * 1.5}]
     set inner [expr {$cx + $mirror * 3.7}]
-    row_frame $y $inner [expr {$cx - $mirror * 3.6}] $outward
+    row_frame $y $inner [expr {$cx - $mirror * 3.6}] $outward $switch_p_w
     tie $edge [expr {$y - 1.9}] [expr {$cx - $mirror * 3.6}] [expr {$y - 1.5}]
 
     # rails at the outer edge; the vss rail drops into the MIM ground plane
@@ -382,7 +390,7 @@ foreach tree {-1 1} {
     set vvar_x [expr {$outward * $vvar_rail_x}]
     rect m3 [expr {$vss_x - 0.2}] [expr {$level_y(0) - 1.94}] [expr {$vss_x + 0.2}] [expr {$switch_y - 1.46}]
     stack $vss_x [expr {$level_y(0) - 1.7}] 3 5
-    drop $vvar_x [expr {$level_y(0) + 7.0}] $vvar_line_y
+    drop $vvar_x [well_tap_y $level_y(0) $sel_w] $vvar_line_y
 }
 
 # row lines
@@ -390,8 +398,8 @@ foreach level {0 1 2} reach {88.3 83.6 76.0} {
     hline m4 -$reach $reach [line_a $level_y($level)]
     hline m4 -$reach $reach [line_b $level_y($level)]
 }
-hline m4 -67.4 67.4 [line_a $switch_y]
-hline m4 -67.4 67.4 [line_b $switch_y]
+hline m4 -67.4 67.4 [line_a $switch_y $switch_p_w]
+hline m4 -67.4 67.4 [line_b $switch_y $switch_p_w]
 hline m4 -$vvar_rail_x $vvar_rail_x $vvar_line_y
 for {set k 0} {$k <= 8} {incr k} {
     hline m4 -86.2 86.2 [tap_line $k]
@@ -456,19 +464,17 @@ rect m2 [expr {$tap_x(0) - 0.15}] $tap_y(0) [expr {$tap_x(0) + 0.15}] [expr {$re
 rect m1 [expr {$tap_x(0) - 0.48}] [expr {$res_base + 0.18}] [expr {$tap_x(0) + 0.48}] [expr {$res_base + 0.48}]
 via 1 $tap_x(0) [expr {$res_base + 0.33}]
 
-# replica: outer strips vss, middle strip drain and gate (foot)
-set foot_y [expr {$res_base + 6.24}]
+# replica: left strip vss, right strip drain and gate (foot)
+set foot_y [expr {$res_base + $lift_l + 0.89}]
 set replica_x0 -23.5
-set replica_y [expr {$res_base + 3.5}]
+set replica_y [expr {$res_base + 1.5}]
 place $replica_cell $replica_x0 $replica_y
-foreach j {0 2} {
-    set x [expr {$replica_x0 + 0.15 + 0.51 * $j}]
-    rect m1 [expr {$x - 0.15}] [expr {$axis_tie_y - 0.2}] [expr {$x + 0.15}] [expr {$replica_y + 0.4}]
-}
+set x [expr {$replica_x0 + 0.15}]
+rect m1 [expr {$x - 0.15}] [expr {$axis_tie_y - 0.2}] [expr {$x + 0.15}] [expr {$replica_y + 0.4}]
 set drain_x [expr {$replica_x0 + 0.66}]
-set gate_top [expr {$replica_y + 2.32}]
+set gate_top [expr {$replica_y + $replica_w + 0.32}]
 rect m1 [expr {$drain_x - 0.24}] $gate_top [expr {$drain_x + 0.24}] [expr {$foot_y + 0.4}]
-rect m2 [expr {$drain_x - 0.1}] [expr {$replica_y + 2.0}] [expr {$drain_x + 0.1}] [expr {$foot_y + 0.3}]
+rect m2 [expr {$drain_x - 0.1}] [expr {$replica_y + $replica_w}] [expr {$drain_x + 0.1}] [expr {$foot_y + 0.3}]
 via 1 $drain_x [expr {$foot_y + 0.16}]
 rect m2 $drain_x [expr {$foot_y - 0.08}] $tap_x(0) [expr {$foot_y + 0.4}]
 rect m1 [expr {$tap_x(0) - 0.48}] [expr {$foot_y - 0.08}] [expr {$tap_x(0) + 0.48}] [expr {$foot_y + 0.09}]
@@ -532,7 +538,7 @@ stack -10.4 [expr {$inv_y - 1.7}] 1 5
 
 # pin lines from the bottom edge to the inverter inputs and row lines
 set out_stub [expr {$inv_y + 2.85}]
-rect m3 [expr {$inv_in(t0) - 0.15}] 0 [expr {$inv_in(t0) + 0.15}] [expr {$top_gate(t0) + 0.24}]
+rect m3 [expr {$inv_in(t0) - 0.15}] 0 [expr {$inv_in(t0) + 0.15}] [expr {max($top_gate(t0), [line_a $level_y(0)]) + 0.24}]
 via 3 $inv_in(t0) [line_a $level_y(0)]
 drop $inv_out(t0) $out_stub [line_b $level_y(0)]
 
@@ -545,9 +551,9 @@ via 3 $inv_in(t2) [line_a $level_y(2)]
 drop $inv_out(t2) $out_stub [line_b $level_y(2)]
 
 rect m3 [expr {$inv_in(en) - 0.15}] 0 [expr {$inv_in(en) + 0.15}] [expr {$top_gate(en) + 0.24}]
-drop $inv_out(en) $out_stub [line_a $switch_y]
-drop $inv_in(enb) $bottom_gate(enb) [line_a $switch_y]
-drop $inv_out(enb) $out_stub [line_b $switch_y]
+drop $inv_out(en) $out_stub [line_a $switch_y $switch_p_w]
+drop $inv_in(enb) $bottom_gate(enb) [line_a $switch_y $switch_p_w]
+drop $inv_out(enb) $out_stub [line_b $switch_y $switch_p_w]
 
 set vdd_x -13.0
 rect m3 [expr {$vdd_x - 0.25}] 0 [expr {$vdd_x + 0.25}] [expr {$rail_y + 0.24}]
