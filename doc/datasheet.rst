@@ -24,8 +24,9 @@ decoupled rppd head resistor, which keeps every device inside the kit's 1.5 V
 limit. An rppd string fed from the 50 uA bench current sets VC1, VC2 and the
 varactor bias (VVAR), with a 3-bit VC trim about a neutral code. Two
 AC-coupled self-biased inverter buffers, one on each drain, give
-rail-to-rail LO outputs, and the p-side buffer drives a TSPC divide-by-8
-(DIV8). The band-trim logic (band_trim) counts DIV8 over a 1 us window of the
+rail-to-rail LO outputs. An sg13g2_inv_4 on LOP clocks a TSPC divide-by-8
+(DIV8), and an equal inverter on LON clocks a dummy stage, so that the
+divider's load stays off the LO nets and both are loaded alike. The band-trim logic (band_trim) counts DIV8 over a 1 us window of the
 10 MHz reference and searches the bank code.
 
 The pair runs class AB on its fixed dual gate bias, not class C (section 10).
@@ -39,7 +40,8 @@ The pair runs class AB on its fixed dual gate bias, not class C (section 10).
                                       │   vco_inductor (4 nH, Q 10), tap ◄─ R_head ◄─ VDD
                                  vco_buffer (p)                          vco_buffer (n)
                                       ├──► LOP                                ├──► LON
-                                      └──► vco_div8 ──► DIV8 ──► band_trim ──► B[3:0]
+                                      └─► inv_4 ─► vco_div8 ─► DIV8           └─► inv_4 ─► dummy stage
+                                                                 └──► band_trim ──► B[3:0]
 
 2. Pins
 =======
@@ -77,7 +79,7 @@ whose pins follow.
        8 mV a code each
    * - LOP, LON
      - output
-     - rail-to-rail LO outputs
+     - rail-to-rail LO outputs, held high while EN is low
    * - DIV8
      - output
      - LOP divided by 8
@@ -148,8 +150,10 @@ combine them as section 4 lists.
 The table below gives the worst figure of each row at each corner from the
 ``signoff run signoff/vco.toml`` of the clean-clone CI run recorded in the
 README (section 7), with the netlist that each bench ran. "Macro, extracted
-core" is the whole macro with the drawn core's extracted netlist and the other
-blocks as schematic transistors. The balance figure is the worst of 10
+blocks" is the whole macro with the extracted netlists of every drawn block
+(core, bias, buffers and TSPC stages), the lumped inductor and the kit's
+inverter cells, and the wires between the blocks estimated. The balance
+figure is the worst of 10
 mismatch samples. A cell is empty where the row names fewer corners. The
 corners are those of section 9.
 
@@ -172,7 +176,8 @@ voltage and its envelope at ss_hot, code 15, VTUNE 0.1 V, the slowest case.
 .. image:: startup_envelope.png
 
 With EN low the gate side of each switch is pulled to VSS and the oscillation
-stops. EN low for 6 ns while oscillating, then high again, restarts the
+stops. The buffers' first inverters lose their footer, no branch of either
+buffer conducts, and LOP and LON are held high. EN low for 6 ns while oscillating, then high again, restarts the
 oscillator within the start-up row at every corner (own row enable_restart).
 
 6. Band trim
@@ -223,9 +228,9 @@ The code is trimmed at the supply and temperature of use, with VTUNE held at
 0.6 V: assert rst_n, give the target, pulse start, and wait for done (7.5 us
 at most). ``make trim`` runs this search of rtl/band_trim.sv in Icarus around
 the Verilog-A model at each corner, fitted there from block benches (section
-7), and confirms the picked code on the macro with the extracted core. The
+7), and confirms the picked code on the macro with the extracted blocks. The
 table below is written by it, with the residual against 2.59 GHz on the
-extracted core.
+extracted blocks.
 
 .. include:: trim_table.rst
 
@@ -273,7 +278,7 @@ and outp, outn and DIV8 follow it. The differential amplitude A follows
 dA/dt = (A/tau)(1 - (A/A_ss)^2) from EN, with tau = 2C/(g_small - g_tank).
 
 The model bench fits every parameter at its corner from block benches on the
-macro's netlist with the extracted core: the core's AC admittance at code 0
+macro's netlist with the extracted blocks: the core's AC admittance at code 0
 and at each bank bit alone, and at a raised supply; and the core driven
 differentially by a sinusoid through 0.2 ohm at the oscillation amplitude and
 frequency, at five VTUNE points, two amplitudes and codes 0, 8 and 15, whose
@@ -298,17 +303,46 @@ against the 20 MHz of the own row code_range_transistors.
 8. Layout
 =========
 
-The core (pair, varactors, bank and fixed MIMs) is drawn in Magic by
-layout/vco_core.tcl from the kit's device generators and is 97.8 x 237.8 um.
-It is mirrored about the tank axis. The two tank nodes run on TopMetal2 to
-their ports on the top edge, with the fixed MIMs, the pair's coupling MIMs,
-the pair as one ABBA row with a dummy at each end, the varactors and their
-coupling MIMs, the 15 bank rows and the bias inverters below. The core passes
-the kit's DRC and LVS, every substrate tie lies within 20 um of each N+ area
-(LU.b) and the wide-line spacing holds (tools/rules.py). Only capacitance is
-extracted. The inductor stays a lumped model outside the core.
+Every block but the inductor is drawn in Magic by a Tcl script of its own
+from the kit's device generators, and every row of section 4 runs on the
+extracted netlists of all of them. Only capacitance is extracted. The
+inductor stays a lumped model outside the layout, and the wires between the
+blocks are estimated in the macro's schematic until the macro is assembled.
+The drawn blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size, um
+     - Matching
+   * - vco_core
+     - 97.8 x 237.8
+     - mirrored about the tank axis, with p and n exchanged; pair in ABBA
+       BAAB order with a dummy at each end; gate and tank buses change
+       height at the axis
+   * - vco_bias
+     - 218.8 x 205.3
+     - string as one row of equal segments with a dummy at each end; VC1
+       and VC2 selectors mirrored; replica beside the string; the 53 pF of
+       MIM over the circuit
+   * - vco_buffer
+     - 49.4 x 13.3
+     - one cell, placed on each drain; feedback resistor folded so both its
+       ends lie at the first inverter
+   * - tspc_div2_fast, tspc_div2
+     - 5.5 x 8.3, 5.5 x 7.6
+     - pMOS over nMOS with shared diffusion in each series pair
+
+Each block passes the kit's DRC and LVS in its own configuration, every N+
+area lies within 20 um of a substrate tie (LU.b) and the wide-line spacing
+holds (tools/rules.py). The extracted wiring of the mirrored nets (tank
+nodes, pair gates, varactor gates, buffer gates, LOP and LON) differs by at
+most 2% within each pair (own row symmetry).
 
 .. image:: vco_core_layout.png
+
+.. image:: vco_bias_layout.png
 
 9. Verification
 ===============

@@ -14,13 +14,14 @@ resistors from an rppd bias string with a 3-bit trim about a neutral code.
 AC-coupled self-biased inverter buffers give the LO outputs, and a TSPC
 divide-by-8 feeds the band-trim search.
 
-The core (pair, varactors, bank and fixed MIM) is drawn in Magic by a Tcl
-script and every row of the macro runs on its extracted netlist, with the
-other blocks as schematic transistors. A Verilog-A model, fitted at each
-corner from block benches of the extracted core, carries a SystemVerilog
-band-trim search that picks the bank code, and the extracted transistors
-confirm the pick. The pair runs class AB, not class C (section 4). The
-datasheet is doc/datasheet.rst.
+Every block but the lumped inductor is drawn in Magic by a Tcl script of its
+own (the core, the bias block, the LO buffer and the two TSPC stages), and
+every row of the macro runs on their extracted netlists. Only the wires
+between the blocks are still estimated, until the macro is assembled. A
+Verilog-A model, fitted at each corner from block benches of the extracted
+blocks, carries a SystemVerilog band-trim search that picks the bank code,
+and the extracted transistors confirm the pick. The pair runs class AB, not
+class C (section 4). The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -32,12 +33,13 @@ datasheet is doc/datasheet.rst.
                                    │   vco_inductor (4 nH, Q 10), tap ◄─ R_head ◄─ VDD
                               vco_buffer (p)                          vco_buffer (n)
                                    ├──► LOP                                ├──► LON
-                                   └──► vco_div8 ──► DIV8 ──► band_trim ──► B[3:0]
+                                   └─► inv_4 ─► vco_div8 ─► DIV8           └─► inv_4 ─► dummy stage
+                                                              └──► band_trim ──► B[3:0]
 ```
 
-Each block is one hand-written SPICE subcircuit in ip/, and the core's layout
-is drawn by layout/vco_core.tcl. band_trim is synthesisable SystemVerilog and
-goes through the kit's stock OpenROAD flow (flow/).
+Each block is one hand-written SPICE subcircuit in ip/, and each drawn block's
+layout is drawn by layout/NAME.tcl. band_trim is synthesisable SystemVerilog
+and goes through the kit's stock OpenROAD flow (flow/).
 
 | Block          | File                 | Contents                                                        |
 |----------------|----------------------|-----------------------------------------------------------------|
@@ -46,12 +48,12 @@ goes through the kit's stock OpenROAD flow (flow/).
 | vco_capbank    | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
 | vco_core       | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the drawn block            |
 | vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss            |
-| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 2 pF |
-| vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and output inverter             |
-| tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold            |
-| tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter                    |
+| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 2 pF, the drawn block |
+| vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and a two-inverter output taper, one drawn cell placed twice |
+| tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold, drawn     |
+| tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter, drawn             |
 | vco_div8       | ip/vco_div8.sp       | tspc_div2_fast and two tspc_div2                                |
-| vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling         |
+| vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling, DIV8 and an equal dummy stage behind an sg13g2_inv_4 on each LO output |
 | band_trim      | rtl/band_trim.sv     | binary search of B[3:0] on DIV8 counts over 1 us                |
 | vco_model      | model/vco.va         | Verilog-A model: frequency, envelope, phase and DIV8            |
 
@@ -68,7 +70,7 @@ The macro's pins are listed below.
 | VTUNE   | input     | 0.1 to 1.1 V, frequency rises with VTUNE                  |
 | B[3:0]  | input     | bank code, code 15 is the lowest band                     |
 | T[2:0]  | input     | VC trim, code 4 neutral, a higher code raises VC1 and lowers VC2 by 8 mV a code each |
-| LOP/LON | output    | rail-to-rail LO outputs                                   |
+| LOP/LON | output    | rail-to-rail LO outputs, held high while EN is low        |
 | DIV8    | output    | LOP divided by 8                                          |
 
 The drawn core's ports are outp, outn, vc1, vc2, vvar, vtune, b0 to b3 and
@@ -168,40 +170,66 @@ reach, with its three records in its out_of_reach key.
 
 ## 5. Layout
 
-layout/vco_core.tcl draws the core in Magic from the kit's device generators
-and writes build/layout/vco_core.gds, and layout/extblock.py adds the EXTBlock
-layer that Magic leaves off rppd. The core is 97.8 x 237.8 um and mirrored
-about the tank axis: the tank nodes run on two TopMetal2 lines to their ports
-on the top edge, with the fixed MIMs, the pair's coupling MIMs, the pair as one
-ABBA row with a dummy at each end, the varactors with their coupling MIMs, the
-15 bank rows and the bias inverters below. When the core was first drawn, its
-extraction added about 137 fF to each tank node and lowered the tank by 4.45%
-at tt, code 0 (VCO macro design notes, section 4). The varactors were later
-enlarged for the code overlap (section 6.1 there).
+Each drawn block has a Magic Tcl script in layout/ that places the kit's
+device generators and wires them by coordinates, with no router, and
+writes build/layout/NAME.gds (`make layout`); layout/extblock.py adds the
+EXTBlock layer that Magic leaves off rppd. The blocks and their sizes are
+listed below.
+
+| Block          | Script                   | Size, um       | Matching and notes |
+|----------------|--------------------------|----------------|--------------------|
+| vco_core       | layout/vco_core.tcl      | 97.8 x 237.8   | mirrored about the tank axis, pair in ABBA BAAB order with end dummies, gate and tank buses changing height at the axis |
+| vco_bias       | layout/vco_bias.tcl      | 218.8 x 205.3  | string as one row of equal segments with end dummies, VC1 and VC2 trees mirrored, replica beside the string, every MIM over the circuit |
+| vco_buffer     | layout/vco_buffer.tcl    | 49.4 x 13.3    | one cell for both drains, feedback resistor folded so both ends lie at the first inverter |
+| tspc_div2_fast | layout/tspc_div2_fast.tcl| 5.5 x 8.3      | pMOS over nMOS, shared diffusion in each series pair |
+| tspc_div2      | layout/tspc_div2.tcl     | 5.5 x 7.6      | the floorplan of tspc_div2_fast with its own widths |
+
+The core's tank nodes run on two TopMetal2 lines to their ports on the top
+edge, with the fixed MIMs, the pair's coupling MIMs, the pair, the varactors
+with their coupling MIMs, the 15 bank rows and the bias inverters below.
+The extracted wiring of each mirrored net pair is held within 2% by the own
+row symmetry (tools/symmetry.tcl, which sums the capacitors of the simulated
+netlist through the hierarchy). When the core was first drawn, its
+extraction lowered the tank by 4.45% at tt, code 0 (VCO macro design notes,
+section 4), and the drawn leaves' failures and fixes are in section 7 there.
 
 ![vco_core layout](doc/vco_core_layout.png)
+![vco_bias layout](doc/vco_bias_layout.png)
+![vco_buffer layout](doc/vco_buffer_layout.png)
+![tspc_div2_fast layout](doc/tspc_div2_fast_layout.png)
 
-The two locked layout rules are measured by tools/rules.py with KLayout's
-Python module, because both are distance and projection checks between
-derived layers, which klayout.db's region operations express directly and
-Magic's Tcl does not. Its tests (tests/run_rules_tests.py) build small layouts
-inside the test.
+The two locked layout rules are measured on every drawn block by
+tools/rules.py with KLayout's Python module, because both are distance and
+projection checks between derived layers, which klayout.db's region
+operations express directly and Magic's Tcl does not. Its tests
+(tests/run_rules_tests.py) build small layouts inside the test.
 
 ## 6. Sign-off
 
 `signoff` is a tool the project needs. It holds every figure of the benches to
-the specification's rows in signoff/vco.limits.toml and
-signoff/vco_core.limits.toml (both copied unchanged) and the project's own
-rows in signoff/vco.toml. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list,
-signoff/pending, which `make check` prints with the rest of the run.
-signoff/vco_core.toml ends in SIGNOFF PASS and signoff/vco.toml in SIGNOFF
-OPEN.
+the specification's rows in the locked limits files signoff/NAME.limits.toml
+(copied unchanged) and the project's own rows in signoff/vco.toml. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, signoff/pending, which `make check`
+prints with the rest of the run. The configurations are listed below.
+
+| Configuration          | Kind   | Holds                                                        | Verdict       |
+|------------------------|--------|--------------------------------------------------------------|---------------|
+| signoff/vco.toml       | models | every row of the macro, on every drawn block extracted       | SIGNOFF OPEN  |
+| signoff/vco_core.toml  | analog | DRC, LVS, function_extracted with the core extracted, the pair_finger fault | SIGNOFF PASS |
+| signoff/vco_bias.toml  | analog | DRC, LVS, function_extracted with the bias block extracted   | SIGNOFF PASS  |
+| signoff/vco_buffer.toml| analog | DRC, LVS, function_extracted with both buffers extracted     | SIGNOFF PASS  |
+| signoff/vco_div8.toml  | analog | DRC, LVS of both TSPC stages, function_extracted with them extracted | SIGNOFF PASS |
+
+The locked files of the assembled macro and of the quadrature stage
+(vco_macro, vco_quad) are copied too, and their configurations do not exist
+yet, so nothing includes them.
 
 ```
 make            # macro at tt: frequency, amplitude, power
 make check      # extractor and rule tests, the layout, then signoff run on each configuration
-make layout     # build/layout/vco_core.gds from layout/vco_core.tcl
+make layout     # build/layout/NAME.gds of every drawn block from layout/NAME.tcl
+make layout_png # a PNG of every drawn block, into doc/
 make halving    # function and balance benches at 3 ps and at 1.5 ps
 make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts
 make crossings  # each block's shortest bench at the crossings, into doc/crossings_record.txt
