@@ -85,27 +85,7 @@ set contact_reach 0.405    ;# diffusion beyond the gate centre, contacted side
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc q {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1,$x2)}]] [q [expr {min($y1,$y2)}]] \
-        [q [expr {max($x1,$x2)}]] [q [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
-        [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
-}
-
-# One via level at (x, y) with its pads
-proc via {level x y} {
-    centred m$level $x $y 0.38 0.38
-    centred m[expr {$level + 1}] $x $y 0.38 0.38
-    centred via$level $x $y 0.26 0.26
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Poly contact with its poly and Metal1 pads
 proc poly_contact {x y} {
@@ -124,15 +104,6 @@ proc line {x1 x2 y} {
 proc strap {x1 x2 y} {
     global strap_width
     rect poly $x1 [expr {$y - $strap_width/2.0}] $x2 [expr {$y + $strap_width/2.0}]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 # ------------------------------------------------------------------------------
@@ -257,13 +228,13 @@ strap $column(c0) $column(c1p) $track(3)
 # between the nMOS diffusions
 set clk_via_x  -0.85
 set n3a_x       3.00
-via 1 $clk_via_x $track(2)
+via 1 $clk_via_x $track(2) 0.38 0.38
 rect m2 [expr {$clk_via_x - 0.1}] 0.15 [expr {$clk_via_x + 0.1}] $track(2)
 rect m2 [expr {$clk_via_x - 0.1}] 0.15 [expr {$n3a_x + 0.1}] 0.35
 rect m2 [expr {$n3a_x - 0.1}] 0.15 [expr {$n3a_x + 0.1}] $track(1)
 strap $column(c4) $n3a_x $track(1)
 poly_contact $n3a_x $track(1)
-via 1 $n3a_x $track(1)
+via 1 $n3a_x $track(1) 0.38 0.38
 
 # x: the n2a gate turns right just above the diffusion and rises to the join
 # of both drains, so that it runs under no part of y
@@ -279,11 +250,11 @@ poly_contact $x_gate_x $track(2)
 set y_via_x     0.41
 set y_gate_x    [expr {$column(c3) - 0.20}]
 line 0.255 0.565 $track(1)
-via 1 $y_via_x $track(1)
+via 1 $y_via_x $track(1) 0.38 0.38
 rect m2 $y_via_x [expr {$track(1) - 0.1}] $y_gate_x [expr {$track(1) + 0.1}]
 strap $y_gate_x $column(c3) $track(1)
 poly_contact $y_gate_x $track(1)
-via 1 $y_gate_x $track(1)
+via 1 $y_gate_x $track(1) 0.38 0.38
 
 # q: one line on track 2 from the p1a and n1 gate past both drains to the
 # output gate

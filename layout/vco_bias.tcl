@@ -52,76 +52,13 @@ set pin_x           6.0      ;# vc1 and vc2 pins, each side of the axis
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-proc q {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1,$x2)}]] [q [expr {min($y1,$y2)}]] \
-        [q [expr {max($x1,$x2)}]] [q [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width/2.0}] [expr {$y - $height/2.0}] \
-        [expr {$x + $width/2.0}] [expr {$y + $height/2.0}]
-}
-
-# One via level at (x, y) with its pads, sized for the level
-proc via {level x y {pad_w 0.48} {pad_h 0.48}} {
-    switch $level {
-        1 - 2 - 3 - 4 {
-            centred m$level $x $y $pad_w $pad_h
-            centred m[expr {$level + 1}] $x $y $pad_w $pad_h
-            centred via$level $x $y 0.26 0.26
-        }
-        5 {
-            centred m5 $x $y 0.9 0.9
-            centred m6 $x $y 1.4 1.4
-            centred via5 $x $y 0.7 0.7
-        }
-        6 {
-            centred m6 $x $y 2.2 2.2
-            centred m7 $x $y 2.2 2.2
-            centred via6 $x $y 2.0 2.0
-        }
-    }
-}
-
-proc stack {x y bottom top} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        via $level $x $y
-    }
-}
-
-# Substrate tie strip (pSD contact under Metal1)
-proc tie {x1 y1 x2 y2} {
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
-    sg13g2::subconn_draw
-    rect m1 $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # N-well tap strip, 0.4 um of Metal1 centred on y
 proc well_tap {x1 x2 y} {
     rect nsd [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
     rect nsc $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-}
-
-# Magic places a cell by its own bounding box, which for rppd is the poly
-# alone: the implant and SalBlock margins appear only in the GDS.
-proc place {cell x y} {
-    box values [q $x] [q $y] [q $x] [q $y]
-    return [getcell $cell]
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 # Vertical Metal3 line with a via to the Metal4 line at line_y
