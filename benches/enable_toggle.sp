@@ -20,7 +20,7 @@ inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
 
 .save v(xdut.outp) v(xdut.outn) v(div8)
 
-.tran 3p 40n 0 3p
+.tran 3p 50n 0 3p
 
 .control
 set num_threads=1

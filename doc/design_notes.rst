@@ -753,5 +753,22 @@ began 10 ns after the edge, and the record ended before the envelope settled
 within 2%, so the row read no figure. The varactor bias, pushed up by 0.1 V
 through the coupling MIMs while the tap sat at VDD, was still recovering in
 that window. The bench now injects the tank's seeded thermal noise, as the
-startup bench does, and the restart takes 15.5 ns at ss_cold and 15.4 ns at
-ss_hot.
+startup bench does. After the bias redraw of section 7.4 the amplitude still
+fell by 4% between 32 and 40 ns at ss_cold, as the varactor bias recovered,
+so the record was lengthened from 40 to 50 ns. The restart takes 17.4 ns at
+ss_cold and 16.3 ns at ss_hot, and 36 ns after the edge the amplitude is
+still 4% above its level before the toggle at ss_cold.
+
+7.9 Crossings on the drawn leaves
+---------------------------------
+
+``make crossings`` ran again with every leaf drawn. Each block's shortest
+bench (bias, buffer, divider, function and startup) held every row at the six
+crossings: the DIV8 ratio lay within 7.9993 to 8.0003 and the 3.5 GHz
+divider ratio within 7.9999 to 8.0000, start-up took 13.1 to 16.9 ns, the
+buffer's loop margin read 71.7 to 77.0 deg, and the top of the bias string
+read 0.789 V at its worst (slow process, 1.08 V, -40 C, high rppd with low
+MIM). The amplitude at fast process, 1.08 V and 125 C read 0.871 V. The
+first run of the mode changes found the enable toggle at ss_cold without a
+figure, mended as section 7.8 describes; the second run restarted in 7.1 to
+17.4 ns at tt, ss_cold and ff_cold, and the code step held.
