@@ -37,7 +37,7 @@ test:
 MAIN_CONFIG   := signoff/vco.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 JOBS          ?= $(shell nproc)
-BLOCK_JOBS    := $(shell echo $$(( $(JOBS) > 3 ? $(JOBS) / 2 : 1 )))
+BLOCK_JOBS    := $(shell echo $$(( $(JOBS) > 7 ? $(JOBS) / 4 : 1 )))
 
 signoff:
 	@rm -rf build/logs && mkdir -p build/logs
@@ -68,7 +68,7 @@ signoff:
 # the balance figures of each of two mismatch samples to 0.1 percentage point.
 halving: layout
 	mkdir -p build/halving
-	sed -e 's/^\.tran 3p 15n 0 3p/.tran 1.5p 15n 0 1.5p/' \
+	sed -e 's/^\.tran 3p 12.5n 0 3p/.tran 1.5p 12.5n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/function.sp > build/halving/function_half.sp
 	sed -e 's/^\.tran 3p 8n 0 3p/.tran 1.5p 8n 0 1.5p/' \

@@ -9,7 +9,7 @@ vco_macro function bench
 
 .save v(xdut.outp) v(xdut.outn) v(div8) v(vdd) v(temp_node)
 
-.tran 3p 15n 0 3p
+.tran 3p 12.5n 0 3p
 
 .control
 set num_threads=1

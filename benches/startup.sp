@@ -19,7 +19,7 @@ inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
 * netlist, which every configuration simulates.
 .save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair_gp)
 
-.tran 3p 45n 0 3p
+.tran 3p 38n 0 3p
 
 .control
 set num_threads=1
@@ -35,7 +35,7 @@ wrdata startup.dat outp outn
 * ------------------------------------------------------------------------------
 * The M1 gate carries the tank swing, so its level is its mean over each whole
 * cycle of the differential voltage. The final level is the mean over 12
-* whole cycles from 38 ns. The settling time runs from the enable edge
+* whole cycles from 31 ns. The settling time runs from the enable edge
 * (en_time) to the end of the last cycle whose mean lies outside 2% of it.
 
 let t_enable = 2n
@@ -44,8 +44,8 @@ let gate = v(xdut.xcore.xpair_gp)
 
 let t_first = -1
 let t_last = -1
-meas tran t_first when vdiff=0 rise=1 td=38n > /dev/null
-meas tran t_last when vdiff=0 rise=13 td=38n > /dev/null
+meas tran t_first when vdiff=0 rise=1 td=31n > /dev/null
+meas tran t_last when vdiff=0 rise=13 td=31n > /dev/null
 if t_first <= 0 or t_last <= t_first
   echo "error: no whole cycles at the end of the record"
 else
