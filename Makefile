@@ -57,6 +57,8 @@ signoff:
 	    rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo missing); \
 	    [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
 	done; \
+	echo "signoff/pending"; \
+	cat signoff/pending; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
@@ -71,7 +73,7 @@ halving: layout
 	sed -e 's/^\.tran 3p 12.5n 0 3p/.tran 1.5p 12.5n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/function.sp > build/halving/function_half.sp
-	sed -e 's/^\.tran 3p 8n 0 3p/.tran 1.5p 8n 0 1.5p/' \
+	sed -e 's/^\.tran 3p 6.3n 0 3p/.tran 1.5p 6.3n 0 1.5p/' \
 	    -e 's#^\.include harness\.sp#.include $$ROOT/benches/harness.sp#' \
 	    benches/balance.sp > build/halving/balance_half.sp
 	printf '%s\n' 'include = "signoff/vco.toml"' '[[bench]]' 'name = "function_half"' \
@@ -95,13 +97,16 @@ MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Every drawn block is built in a folder of its own, because each script's
 # generated device cells are saved beside it under names that the other
 # scripts reuse. The GDS of each lands in build/layout.
-LAYOUTS := vco_core vco_bias vco_buffer tspc_div2_fast tspc_div2
+LAYOUTS := vco_core vco_bias vco_buffer tspc_div2_fast tspc_div2 vco_macro
 
 # rppd cells that each layout must hold (extblock marks them)
 RPPD_CELLS_tspc_div2_fast := 0
 RPPD_CELLS_tspc_div2      := 0
 
 layout: $(addprefix layout_,$(LAYOUTS))
+
+# The macro reads the leaves' GDS files.
+layout_vco_macro: $(addprefix layout_,$(filter-out vco_macro,$(LAYOUTS)))
 
 layout_%:
 	rm -rf build/layout/$*
@@ -110,6 +115,17 @@ layout_%:
 	    || { tail -20 magic.log; exit 1; }
 	test -s build/layout/$*/$*_magic.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*_magic.gds build/layout/$*.gds $* $(or $(RPPD_CELLS_$*),1)
+
+# LEF abstract of the assembled macro, written by Magic from its GDS
+LEFS := vco_macro
+
+layout: $(addprefix lef_,$(LEFS))
+
+lef_%: layout_%
+	mkdir -p build/lef
+	cd build/lef && CELL=$* GDS=../layout/$*.gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl < /dev/null > $*_lef.log 2>&1 \
+	    || { tail -20 $*_lef.log; exit 1; }
+	test -s build/lef/$*.lef || { tail -20 build/lef/$*_lef.log; exit 1; }
 
 # PNG of each drawn block for the README and the datasheet
 layout_png: layout

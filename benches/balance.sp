@@ -13,9 +13,9 @@ vco_macro balance bench
 
 .include harness.sp
 
-.save v(xdut.outp) v(xdut.outn) v(temp_node) v(vsup_src)
+.save v(outp) v(outn) v(temp_node) v(vsup_src)
 
-.tran 3p 8n 0 3p
+.tran 3p 6.3n 0 3p
 
 .control
 set num_threads=1
@@ -56,17 +56,17 @@ if temp_c < -15
 end
 
 * The window is bounded by rising crossings of the differential voltage, so it
-* holds exactly 12 whole cycles (about 2.2 ns to 7.5 ns at the slowest corner).
-let vdiff = v(xdut.outp) - v(xdut.outn)
+* holds exactly 8 whole cycles (about 2.2 ns to 5.8 ns at the slowest corner).
+let vdiff = v(outp) - v(outn)
 let t_start = -1
 let t_stop = -1
 meas tran t_start when vdiff=0 rise=7 > /dev/null
-meas tran t_stop when vdiff=0 rise=19 > /dev/null
+meas tran t_stop when vdiff=0 rise=15 > /dev/null
 if t_start > 0 and t_stop > t_start
-  meas tran peak_p max v(xdut.outp) from=$&t_start to=$&t_stop > /dev/null
-  meas tran mean_p avg v(xdut.outp) from=$&t_start to=$&t_stop > /dev/null
-  meas tran peak_n max v(xdut.outn) from=$&t_start to=$&t_stop > /dev/null
-  meas tran mean_n avg v(xdut.outn) from=$&t_start to=$&t_stop > /dev/null
+  meas tran peak_p max v(outp) from=$&t_start to=$&t_stop > /dev/null
+  meas tran mean_p avg v(outp) from=$&t_start to=$&t_stop > /dev/null
+  meas tran peak_n max v(outn) from=$&t_start to=$&t_stop > /dev/null
+  meas tran mean_n avg v(outn) from=$&t_start to=$&t_stop > /dev/null
   let swing_p = peak_p - mean_p
   let swing_n = peak_n - mean_n
   let imbalance_code4_pct = 200*(swing_p - swing_n)/(swing_p + swing_n)
@@ -84,20 +84,20 @@ if t_start > 0 and t_stop > t_start
   * The record of the picked code is the one written, so the post script
   * measures the code that the deck reports.
   if trim_code = 4
-    let outp = v(xdut.outp)
-    let outn = v(xdut.outn)
+    let outp = v(outp)
+    let outn = v(outn)
     wrdata balance.dat outp outn
   else
     alterparam trim = $&trim_code
     reset
     run
-    let outp = v(xdut.outp)
-    let outn = v(xdut.outn)
+    let outp = v(outp)
+    let outn = v(outn)
     wrdata balance.dat outp outn
   end
   echo "trim_code = $&trim_code"
 else
-  echo "error: no 12 whole cycles at trim code 4, no record written"
+  echo "error: no 8 whole cycles at trim code 4, no record written"
 end
 .endc
 

@@ -98,29 +98,51 @@ set devices [collect $known vco_macro $instance $nodes]
 set macro_ports [dict get $known vco_macro ports]
 set ground [lindex $nodes [lsearch -exact $macro_ports vss]]
 
-# The tank nodes are the inductor's two ends in the macro, and the core is
-# the vco_core instance.
+# The tank nodes are the harness nets on the macro's outp and outn pads, and
+# the core is the vco_core instance where the macro has one.
 set tank {}
+foreach port {outp outn} {
+    set index [lsearch -exact $macro_ports $port]
+    if {$index < 0} {
+        fail "vco_macro has no $port port to name the tank nodes"
+    }
+    lappend tank [lindex $nodes $index]
+}
 set core {}
 foreach entry [dict get $known vco_macro instances] {
     lassign $entry name local child
-    if {$child eq "vco_inductor"} {
-        set tank [list $instance.[lindex $local 0] $instance.[lindex $local 1]]
-    }
     if {$child eq "vco_core"} {
         set core $instance.$name
     }
 }
-if {[llength $tank] != 2} {
-    fail "vco_macro has no vco_inductor instance to name the tank nodes"
+# A macro extracted whole keeps no core instance. Its netlist names the
+# core's inner nets after the instance (xcore_xpair_gp) or leaves them
+# unnamed (net_...), so a core device is one whose every net is such a net or
+# one of the core's port nets. The core has no VDD, which keeps out the other
+# blocks' devices.
+if {$core ne ""} {
+    set core_devices [lmap device $devices {
+        if {![string match $core.* [lindex $device 0]]} continue
+        set device
+    }]
+} else {
+    set core_nets {}
+    foreach net {outp outn vc1 vc2 vvar vtune b0 b1 b2 b3 vss} {
+        set index [lsearch -exact $macro_ports $net]
+        lappend core_nets [expr {$index < 0 ? "$instance.$net" : [lindex $nodes $index]}]
+    }
+    set core_devices [lmap device $devices {
+        set inside 1
+        foreach net [lrange $device 2 end] {
+            if {$net ni $core_nets && ![string match $instance.xcore_* $net] && ![string match $instance.net_* $net]} {
+                set inside 0
+            }
+        }
+        if {!$inside} continue
+        set device
+    }]
+    set core "the core's nets of $instance"
 }
-if {$core eq ""} {
-    fail "vco_macro has no vco_core instance"
-}
-set core_devices [lmap device $devices {
-    if {![string match $core.* [lindex $device 0]]} continue
-    set device
-}]
 if {[llength $core_devices] == 0} {
     fail "no kit MOS device found in $core"
 }

@@ -7,7 +7,7 @@ vco_macro coverage bench
 
 .include harness.sp
 
-.save v(xdut.outp) v(xdut.outn)
+.save v(outp) v(outn)
 
 .tran 3p 12n 0 3p
 
@@ -18,8 +18,8 @@ set wr_vecnames
 
 * low edge
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 wrdata coverage_low.dat outp outn
 
 * high edge
@@ -27,8 +27,8 @@ alterparam code=0
 alterparam vtune_v=1.1
 reset
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 wrdata coverage_high.dat outp outn
 .endc
 

@@ -27,7 +27,9 @@ ven    en     0  {vdd}
 * net carries the next stage's pin load, its top-level wire and the quadrature
 * stage's clock input with its wire. DIV8 hangs behind an sg13g2_inv_4 on the
 * p side and an equal inverter drives the dummy first stage on the n side,
-* each 3 fF of wire from its stage.
+* each 3 fF of wire from its stage. The wires are the estimates made before
+* the macro was drawn, which exceed the extracted ones (LO line 4.3 fF,
+* inverter to stage 1.8 fF, DIV8 2.6 fF), and are kept as margin.
 
 vtfast    tfast    0  sin({vcm} 0.6 3.5e9)
 vtfastn   tfastn   0  sin({vcm} -0.6 3.5e9)

@@ -16,17 +16,17 @@ rtoggle en_toggle en 10
 * The tank rings down to nothing while EN is low, so the restart grows from
 * the tank's own thermal noise, seeded and sized as in the startup bench.
 * Without it the restart grew from the simulator's rounding residue.
-inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
+inoise outp outn trrandom(2 10p 0 1.3u 0)
 
-.save v(xdut.outp) v(xdut.outn) v(div8)
+.save v(outp) v(outn) v(div8)
 
 .tran 3p 50n 0 3p
 
 .control
 set num_threads=1
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 let div8 = v(div8)
 set wr_singlescale
 set wr_vecnames

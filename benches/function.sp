@@ -7,7 +7,7 @@ vco_macro function bench
 
 .include harness.sp
 
-.save v(xdut.outp) v(xdut.outn) v(div8) v(vdd) v(temp_node)
+.save v(outp) v(outn) v(div8) v(vdd) v(temp_node)
 
 .tran 3p 12.5n 0 3p
 
@@ -15,8 +15,8 @@ vco_macro function bench
 set num_threads=1
 run
 
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 let div8 = v(div8)
 set wr_singlescale
 set wr_vecnames

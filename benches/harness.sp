@@ -37,7 +37,7 @@ riref  iref      0        100meg
 * their level at every corner, and the tank and the self-biased buffer inputs
 * near theirs, which spares the operating point a round of gmin stepping.
 .nodeset v(iref)=0.8 v(xdut.vc1)=0.75 v(xdut.vc2)=0.75 v(xdut.vvar)=0.72
-+ v(xdut.tap)={vsup_v - 0.35} v(xdut.outp)={vsup_v - 0.35} v(xdut.outn)={vsup_v - 0.35}
++ v(tap)={vsup_v - 0.35} v(outp)={vsup_v - 0.35} v(outn)={vsup_v - 0.35}
 + v(xdut.xbufp.gate)={0.5*vsup_v} v(xdut.xbufp.mid)={0.5*vsup_v}
 + v(xdut.xbufn.gate)={0.5*vsup_v} v(xdut.xbufn.mid)={0.5*vsup_v}
 
@@ -75,9 +75,12 @@ ctn    vtune     0        10p
 
 * A 0.9 pC kick of kick_a across the drains at t = 0 puts the tank near its
 * steady swing of about 1 V differential. The startup bench sets it to 0.
-ikick  xdut.outn xdut.outp pulse(0 {kick_a} 0 20p 20p 40p 1)
+ikick  outn outp pulse(0 {kick_a} 0 20p 20p 40p 1)
 
-xdut   vdd 0 iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8   vco_macro
+xdut   vdd 0 iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8 outp outn tap   vco_macro
+
+* tank inductor on the macro's pads
+xind   outp      outn     tap      vco_inductor
 
 * next LO stage on each output
 xllp   lop       0        cparasitic  c=30f

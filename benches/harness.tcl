@@ -97,7 +97,38 @@ proc harness_body {harness netlist} {
             lappend body $line
         }
     }
-    return [list [join $body "\n"] $known]
+    return [list [flat_names [join $body "\n"] $known] $known]
+}
+
+# A subcircuit extracted whole names its inner nets by their schematic paths
+# joined by underscores, as signoff does for a plain deck, so a probe such as
+# xdut.xbufp.gate becomes xdut.xbufp_gate where the macro has no xbufp.
+proc flat_names {body known} {
+    set instances {}
+    foreach line [split $body "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]] && [dict exists $known [lindex $words end]]} {
+            dict set instances [lindex $words 0] [lindex $words end]
+        }
+    }
+    set result {}
+    set rest $body
+    while {[regexp -indices -nocase {\m(x[a-z0-9_]*)\.([a-z0-9_]+)\.([a-z0-9_.]+)} $rest match top child tail]} {
+        set top_name [string tolower [string range $rest {*}$top]]
+        set child_name [string tolower [string range $rest {*}$child]]
+        append result [string range $rest 0 [expr {[lindex $match 0] - 1}]]
+        set text [string range $rest {*}$match]
+        if {[dict exists $instances $top_name]} {
+            set model [dict get $instances $top_name]
+            set children [lmap entry [dict get $known $model instances] {lindex $entry 0}]
+            if {$child_name ni $children} {
+                set text "$top_name.[string map {. _} [string range $text [expr {[string length $top_name] + 1}] end]]"
+            }
+        }
+        append result $text
+        set rest [string range $rest [expr {[lindex $match 1] + 1}] end]
+    }
+    return [string cat $result $rest]
 }
 
 # ------------------------------------------------------------------------------
@@ -164,13 +195,13 @@ proc macro_tone {folder name header netlist body parameters} {
         ".include $netlist" \
         ".param $parameters $fixed" \
         $body \
-        ".save v(xdut.outp) v(xdut.outn) v(vdd) v(temp_node)" \
+        ".save v(outp) v(outn) v(vdd) v(temp_node)" \
         ".tran 3p $stop 0 3p" \
         ".control" \
         "set num_threads=1" \
         "run" \
-        "let outp = v(xdut.outp)" \
-        "let outn = v(xdut.outn)" \
+        "let outp = v(outp)" \
+        "let outn = v(outn)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $record outp outn" \

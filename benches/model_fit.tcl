@@ -262,7 +262,10 @@ proc model_fit::groszkowski {tank c_side g_harm} {
 # and their loads, as the macro holds them. The drains are reached through
 # 0 V sources so that the measured current excludes the inductor, which the
 # model holds apart. bias is "real" for vco_bias from IREF, or a dict of
-# held levels {vc1 vc2 vvar}.
+# held levels {vc1 vc2 vvar}. The leaves come extracted, and the macro's own
+# wiring is typed in: each net's capacitance in the macro extracted whole less
+# that of its leaves, as tools/symmetry.tcl sums them (outp 76.0 less 68.8 fF,
+# lop 9.75 less 5.56 fF, divclk 4.02 less 2.22 fF, div8 3.24 less 0.64 fF).
 proc model_fit::fixture {header netlist vdd bias divider} {
     variable root
     set lines [list \
@@ -316,14 +319,17 @@ proc model_fit::fixture {header netlist vdd bias divider} {
         "xcdb   vdd       0         cap_cmim  w=60u l=60u" \
         "xind   dp        dn        tap   vco_inductor" \
         "" \
-        "* core and buffers behind the ammeters" \
+        "* core and buffers behind the ammeters, with the macro's top-level" \
+        "* wiring, extracted (tank lines, pads and buffer inputs, LO lines)" \
         "vmp    dp        cp        0" \
         "vmn    dn        cn        0" \
         "xcore  cp cn vc1 vc2 vvar vtune b0 b1 b2 b3 0   vco_core" \
+        "xwtp   cp        0         cparasitic  c=7.2f" \
+        "xwtn   cn        0         cparasitic  c=7.2f" \
         "xbufp  cp        lop       en  vdd  0   vco_buffer" \
         "xbufn  cn        lon       en  vdd  0   vco_buffer" \
-        "xwlp   lop       0         cparasitic  c=10f" \
-        "xwln   lon       0         cparasitic  c=10f" \
+        "xwlp   lop       0         cparasitic  c=4.2f" \
+        "xwln   lon       0         cparasitic  c=4.3f" \
         "xllp   lop       0         cparasitic  c=30f" \
         "xlln   lon       0         cparasitic  c=30f"
     if {$divider eq "real"} {
@@ -331,10 +337,12 @@ proc model_fit::fixture {header netlist vdd bias divider} {
             "* DIV8 and its dummy behind the isolation inverters, as in vco_macro" \
             "vmdv   lop       lop_div   0" \
             "xisop  divclk    lop_div   vdd  0   sg13g2_inv_4" \
+            "xwdc   divclk    0         cparasitic  c=1.8f" \
             "xdiv   divclk    div8      vdd  0   vco_div8" \
-            "xwdv   div8      0         cparasitic  c=5f" \
+            "xwdv   div8      0         cparasitic  c=2.6f" \
             "xldv   div8_load div8      vdd  0   sg13g2_inv_1" \
             "xison  dumclk    lon       vdd  0   sg13g2_inv_4" \
+            "xwdm   dumclk    0         cparasitic  c=1.8f" \
             "xdum   dumclk    dumout    vdd  0   tspc_div2_fast"
     } else {
         lappend lines \

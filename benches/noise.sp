@@ -17,7 +17,7 @@ vco_macro phase noise estimate
 .include harness.sp
 
 * test current across the drains, open in the transient
-itest  xdut.outp xdut.outn dc 0 ac 1
+itest  outp outn dc 0 ac 1
 
 * ------------------------------------------------------------------------------
 * Pair device copies
@@ -50,7 +50,7 @@ xc2d    d2     g2     0  0  sg13_lv_nmos  w=14u l=0.13u ng=4
 
 * The pair's gates are probed by their names in the core's extracted
 * netlist, which every configuration simulates.
-.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair_gp) v(xdut.xcore.xpair_gn) v(temp_node)
+.save v(outp) v(outn) v(xdut.xcore.xpair_gp) v(xdut.xcore.xpair_gn) v(temp_node)
 
 .tran 3p 20n 0 3p
 
@@ -64,7 +64,7 @@ let nphase = 16
 
 run
 set tran_plot = $curplot
-let vdiff = v(xdut.outp) - v(xdut.outn)
+let vdiff = v(outp) - v(outn)
 let cross_a = -1
 let cross_b = -1
 let cycle_end = -1
@@ -94,11 +94,11 @@ while k < nphase
   let tk = cross_b + (k + 0.5) * period / nphase
   meas tran value find v(xdut.xcore.xpair_gp) at=$&tk > /dev/null
   let vg1[k] = value
-  meas tran value find v(xdut.outp) at=$&tk > /dev/null
+  meas tran value find v(outp) at=$&tk > /dev/null
   let vd1[k] = value
   meas tran value find v(xdut.xcore.xpair_gn) at=$&tk > /dev/null
   let vg2[k] = value
-  meas tran value find v(xdut.outn) at=$&tk > /dev/null
+  meas tran value find v(outn) at=$&tk > /dev/null
   let vd2[k] = value
   let k = k + 1
 end
@@ -144,7 +144,7 @@ set pair_power = $&pair_power
 alterparam en_idle=0
 reset
 delete all
-noise v(xdut.outp, xdut.outn) itest lin 1 $f0_hz $f0_hz 1
+noise v(outp, outn) itest lin 1 $f0_hz $f0_hz 1
 set i_tank = $&inoise_spectrum
 
 * ------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ vco_macro pushing bench
 
 .include harness.sp
 
-.save v(xdut.outp) v(xdut.outn)
+.save v(outp) v(outn)
 
 .tran 3p 12n 0 3p
 
@@ -20,22 +20,22 @@ set wr_singlescale
 set wr_vecnames
 
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 wrdata pushing_108.dat outp outn
 
 alterparam vsup_v=1.2
 reset
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 wrdata pushing_120.dat outp outn
 
 alterparam vsup_v=1.32
 reset
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 wrdata pushing_132.dat outp outn
 .endc
 

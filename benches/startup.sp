@@ -13,19 +13,19 @@ vco_macro startup bench
 
 .include harness.sp
 
-inoise xdut.outp xdut.outn trrandom(2 10p 0 1.3u 0)
+inoise outp outn trrandom(2 10p 0 1.3u 0)
 
 * The pair's gates are probed by their names in the core's extracted
 * netlist, which every configuration simulates.
-.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.xpair_gp)
+.save v(outp) v(outn) v(xdut.xcore.xpair_gp)
 
 .tran 3p 38n 0 3p
 
 .control
 set num_threads=1
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat outp outn
@@ -39,7 +39,7 @@ wrdata startup.dat outp outn
 * (en_time) to the end of the last cycle whose mean lies outside 2% of it.
 
 let t_enable = 2n
-let vdiff = v(xdut.outp) - v(xdut.outn)
+let vdiff = v(outp) - v(outn)
 let gate = v(xdut.xcore.xpair_gp)
 
 let t_first = -1

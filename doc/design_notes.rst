@@ -772,3 +772,74 @@ MIM). The amplitude at fast process, 1.08 V and 125 C read 0.871 V. The
 first run of the mode changes found the enable toggle at ss_cold without a
 figure, mended as section 7.8 describes; the second run restarted in 7.1 to
 17.4 ns at tt, ss_cold and ff_cold, and the code step held.
+
+7.10 Bench lengths and the sparse solver
+----------------------------------------
+
+The first whole CI run with every leaf drawn took 14.2 min and 82 CPU-min.
+The function bench now ends after two DIV8 periods from 3 ns (12.5 ns in
+place of 15 ns), and the start-up record ends at 38 ns in place of 45 ns,
+with the gate's final level taken from 31 ns. At ss_hot the amplitude then
+reads 0.934 V against 0.926 V at 45 ns, because the varactor bias is still
+settling slowly, which leaves the row's margin as it was. KLU was tried in
+place of ngspice's sparse solver: it ran the balance bench in four fifths of
+the time with the same figures, but it found the AC fit's matrix singular at
+the buffer's footer node at ff_cold, so the sparse solver stays.
+
+8. Assembled macro
+==================
+
+The macro is assembled by layout/vco_macro.tcl from the leaves' GDS files,
+with its own head resistor, MIMs, rings, pins and pads, and it is extracted
+whole in every row of the macro. The failures met on the way are below.
+
+8.1 Wire estimates as ideal elements
+------------------------------------
+
+LVS of the assembled macro refused its schematic while it held the wire-load
+estimates (cparasitic), which no layout can hold. They were taken out of
+ip/vco_macro.sp and ip/vco_div8.sp. The macro's rows run the macro extracted
+whole, top-level wiring included, and the model's fit fixture, which runs
+the extracted leaves, takes the macro's top-level wiring as typed-in values:
+each net's capacitance in the macro extracted whole less that of its leaves
+(7.2 fF on each tank node, 4.2 and 4.3 fF on LOP and LON, 1.8 fF from each
+isolation inverter to its stage, 2.6 fF on DIV8).
+
+8.2 LO lines beside the buffer outputs
+--------------------------------------
+
+The first assembly ran LOP and LON up at 29 um from the axis, 1.6 um inside
+the buffers' output lines at 30.63 um, so the lines reached the inverters and
+the pins but not the buffers, and LVS found both outputs open. They now run
+on the buffers' output lines.
+
+8.3 N-well gaps in the divider row
+----------------------------------
+
+The isolation inverter and the TSPC stages were first placed 0.6 um apart,
+which left their N-wells closer than the 0.62 um of NW.b. The row now keeps
+1.0 um between cells.
+
+8.4 Probes of a macro extracted whole
+-------------------------------------
+
+A macro extracted whole holds no subcircuit instances, and its netlist names
+an inner net by its schematic path joined with underscores (xbufp_gate). For a
+plain deck signoff maps the harness's probes itself, but the command benches
+write their own decks from the harness, where the nodeset on xdut.xbufp.gate
+stopped ngspice. benches/harness.tcl now maps such a path to the flattened
+name where the macro has no such instance, and tools/symmetry.tcl reads a
+missing instance the same way. The core bench finds the core's devices by
+their nets (every net either the core's port net, one named after xcore, or
+an unnamed one), which gives the same 97 devices as the extracted core alone.
+
+8.5 Divider stress
+------------------
+
+With every MOS device of the assembled macro held to the stress limit, in
+place of the core's alone, the core bench at tt read 1.457 V at 1.2 V and
+1.582 V at 1.32 V, between the second and third nodes of the first TSPC
+stage (st2 and y), whose dynamic nodes are pushed past the rails by the
+clock. The stress rows cover the core, so this is no row of the
+specification, and it stands in signoff/pending as an open finding of the
+divider until the stage is redrawn.

@@ -9,8 +9,4 @@ xdiv1  clk   div2  vdd  vss  tspc_div2_fast
 xdiv2  div2  div4  vdd  vss  tspc_div2
 xdiv3  div4  out   vdd  vss  tspc_div2
 
-* wiring between the stages, estimated until the macro is drawn
-xwd2   div2  vss   cparasitic  c=2f
-xwd4   div4  vss   cparasitic  c=2f
-
 .ends vco_div8

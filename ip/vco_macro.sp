@@ -2,14 +2,13 @@
 * vco_macro.sp   trimmed 2.59 GHz LC VCO hard macro
 * ------------------------------------------------------------------------------
 
-.subckt vco_macro vdd vss iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8
+.subckt vco_macro vdd vss iref en vtune b0 b1 b2 b3 t0 t1 t2 lop lon div8 outp outn tap
 
 * bias string
 xbias  iref  en  t0  t1  t2  vc1  vc2  vvar  vdd  vss            vco_bias
 
-* drawn core and the lumped inductor
+* drawn core; the inductor lies outside, on the pads outp, outn and tap
 xcore  outp  outn  vc1  vc2  vvar  vtune  b0  b1  b2  b3  vss       vco_core
-xind   outp  outn  tap                                          vco_inductor
 
 * head resistor, sets the tap so the drain peak stays under 1.5 V
 * 150 ohm left 0.79 V of amplitude at fast process on 1.08 V and 125 C.
@@ -35,12 +34,5 @@ xdum   dumclk  dumout  vdd  vss                                  tspc_div2_fast
 * supply decoupling
 xcda   vdd   vss   cap_cmim  w=60u l=60u                          ; 5.4 pF
 xcdb   vdd   vss   cap_cmim  w=60u l=60u
-
-* wiring estimates, removed once drawn
-xwlp   lop   vss   cparasitic  c=10f
-xwln   lon   vss   cparasitic  c=10f
-xwdv   div8  vss   cparasitic  c=5f
-xwdc   divclk  vss  cparasitic  c=3f
-xwdm   dumclk  vss  cparasitic  c=3f
 
 .ends vco_macro

@@ -803,6 +803,24 @@ expect_figures symmetry_inner_path [list -top top -pair leaf=xa.xleaf.in:xb.xlea
     [list leaf_a_ff 6.0   1e-6] \
     [list leaf_pct  below 1e-9]]
 
+# a top level extracted whole, its inner nets named by their schematic paths
+set flat [copy_text symmetry_flat.sp {* top level extracted whole
+.subckt top ina inb outa outb vss
+c0 xa_xleaf_in vss 4.5f
+c1 xb_xleaf_in vss 4f
+c2 xa_xleaf_in ina 1f
+c3 xb_xleaf_in inb 1f
+c4 outa vss 2f
+c5 outb vss 2f
+.ends top
+}]
+expect_figures symmetry_flattened_path [list -top top -pair leaf=xa.xleaf.in:xb.xleaf.in -pair out=outa:outb $flat] [list \
+    [list leaf_a_ff 5.5                         1e-6] \
+    [list leaf_b_ff 5.0                         1e-6] \
+    [list leaf_pct  [expr {100.0 * 0.5 / 5.0}]  1e-6] \
+    [list out_pct   below                       1e-9]]
+expect_failure symmetry_flattened_missing [list -top top -pair leaf=xa.xleaf.in:xc.xleaf.in $flat] "no instance xc and no net xc_xleaf_in"
+
 # a net that nothing reaches, a missing instance, a garbled value
 expect_failure symmetry_missing_net [list -top top -pair in=ina:inc $equal] "no element"
 expect_failure symmetry_missing_instance [list -top top -pair leaf=xa.xleaf.in:xc.xleaf.in $equal] "no instance"

@@ -148,11 +148,15 @@ proc net_capacitance {subcircuits model net} {
     return $memo($model,$net)
 }
 
-# Path a.b.net below top, resolved to {model net}
+# Path a.b.net below top, resolved to {model net}. A subcircuit extracted
+# whole holds its inner nets under their schematic paths joined by
+# underscores (xcore_xpair_gp), so where an instance is missing, the rest of
+# the path is read as one such net.
 proc resolve {subcircuits top path} {
     set model $top
     set parts [split $path .]
-    foreach name [lrange $parts 0 end-1] {
+    for {set level 0} {$level < [llength $parts] - 1} {incr level} {
+        set name [lindex $parts $level]
         set found {}
         foreach instance [dict get $subcircuits $model instances] {
             if {[lindex $instance 0] eq $name} {
@@ -160,7 +164,11 @@ proc resolve {subcircuits top path} {
             }
         }
         if {$found eq ""} {
-            fail "$path: $model has no instance $name"
+            set net [join [lrange $parts $level end] _]
+            if {[lindex [net_capacitance $subcircuits $model $net] 1] > 0} {
+                return [list $model $net]
+            }
+            fail "$path: $model has no instance $name and no net $net"
         }
         if {![dict exists $subcircuits $found]} {
             fail "$path: $name is a $found, which no file defines"

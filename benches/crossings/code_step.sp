@@ -16,15 +16,15 @@ rs1    b_step  b1  10
 rs2    b_step  b2  10
 rs3    b_step  b3  10
 
-.save v(xdut.outp) v(xdut.outn)
+.save v(outp) v(outn)
 
 .tran 3p 40n 0 3p
 
 .control
 set num_threads=1
 run
-let outp = v(xdut.outp)
-let outn = v(xdut.outn)
+let outp = v(outp)
+let outn = v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat outp outn
