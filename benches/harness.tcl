@@ -42,7 +42,7 @@ proc read_subcircuits {path} {
                     if {[string first = $word] >= 0} continue
                     set word
                 }]
-                dict set subcircuits $current [dict create ports $ports instances {}]
+                dict set subcircuits $current [dict create ports $ports instances {} nets $ports]
             }
             .ends {
                 set current {}
@@ -57,6 +57,13 @@ proc read_subcircuits {path} {
                 set nodes [lrange $nodes 0 end-1]
                 dict with subcircuits $current {
                     lappend instances [list [lindex $words 0] $nodes $model]
+                    lappend nets {*}$nodes
+                }
+            }
+            [crl]* {
+                if {$current eq ""} continue
+                dict with subcircuits $current {
+                    lappend nets {*}[lrange $words 1 2]
                 }
             }
         }
@@ -97,7 +104,49 @@ proc harness_body {harness netlist} {
             lappend body $line
         }
     }
-    return [list [flat_names [join $body "\n"] $known] $known]
+    return [list [known_nodesets [flat_names [join $body "\n"] $known] $known] $known]
+}
+
+# A nodeset on a node that the netlist lacks stops ngspice. Where a layout
+# fault leaves the macro's inner nets unnamed, the nodesets on them are
+# dropped, so the run starts from Newton's own guess there.
+proc known_nodesets {body known} {
+    set instances {}
+    foreach line [split $body "\n"] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]] && [dict exists $known [lindex $words end]]} {
+            dict set instances [lindex $words 0] [lindex $words end]
+        }
+    }
+    set result {}
+    set in_nodeset 0
+    foreach line [split $body "\n"] {
+        set lower [string tolower [string trim $line]]
+        if {[string match .nodeset* $lower]} {
+            set in_nodeset 1
+        } elseif {![string match +* $lower]} {
+            set in_nodeset 0
+        }
+        if {$in_nodeset} {
+            set kept [regsub -all {\s+} [string trim $line] " "]
+            foreach {term node} [regexp -all -inline -nocase {v\((x[a-z0-9_]*\.[a-z0-9_.]+)\)=\S+} $line] {
+                set parts [split [string tolower $node] .]
+                set top [lindex $parts 0]
+                if {![dict exists $instances $top] || [llength $parts] != 2} continue
+                set model [dict get $instances $top]
+                if {[lindex $parts 1] ni [dict get $known $model nets]} {
+                    set kept [string map [list $term ""] $kept]
+                }
+            }
+            if {[string trim [string trimleft $kept +]] eq "" || [string trim $kept] eq ".nodeset"} {
+                continue
+            }
+            lappend result $kept
+        } else {
+            lappend result $line
+        }
+    }
+    return [join $result "\n"]
 }
 
 # A subcircuit extracted whole names its inner nets by their schematic paths

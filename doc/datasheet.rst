@@ -83,6 +83,55 @@ whose pins follow.
    * - DIV8
      - output
      - LOP divided by 8
+   * - OUTP, OUTN
+     - inductor
+     - tank nodes, the ends of the external 4 nH inductor
+   * - TAP
+     - inductor
+     - the inductor's centre tap, fed from VDD through the head resistor
+
+Each pin lies on the macro's edge as the table below gives, in um from the
+macro's lower left corner, as in the LEF that Magic writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position, um
+   * - VDD
+     - bottom
+     - TopMetal2
+     - x 68 to 78, a tab of the VDD ring
+   * - VSS
+     - every edge
+     - TopMetal1
+     - the VSS ring, 5 um wide
+   * - IREF, EN
+     - bottom
+     - Metal3
+     - x 146.2, 135.8
+   * - T2, T1, T0
+     - bottom
+     - Metal3
+     - x 120.2, 130.6, 125.4
+   * - VTUNE
+     - left
+     - Metal3
+     - y 478.5
+   * - B3, B2, B1, B0
+     - left
+     - Metal4
+     - y 226.5, 228.0, 229.5, 231.0
+   * - DIV8, LOP, LON
+     - top
+     - Metal3
+     - x 72.4, 97.4, 158.6
+   * - OUTP, TAP, OUTN
+     - top
+     - TopMetal2
+     - x 111.5 to 123.5, 126 to 130, 132.5 to 144.5
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +199,9 @@ combine them as section 4 lists.
 The table below gives the worst figure of each row at each corner from the
 ``signoff run signoff/vco.toml`` of the clean-clone CI run recorded in the
 README (section 7), with the netlist that each bench ran. "Macro, extracted
-blocks" is the whole macro with the extracted netlists of every drawn block
-(core, bias, buffers and TSPC stages), the lumped inductor and the kit's
-inverter cells, and the wires between the blocks estimated. The balance
-figure is the worst of 10
-mismatch samples. A cell is empty where the row names fewer corners. The
+whole" is the assembled macro's layout extracted as one netlist, every block
+and the top-level wiring included, with the lumped inductor on its pads. The
+balance figure is the worst of 10 mismatch samples. A cell is empty where the row names fewer corners. The
 corners are those of section 9.
 
 .. include:: results_table.rst
@@ -228,9 +275,9 @@ The code is trimmed at the supply and temperature of use, with VTUNE held at
 0.6 V: assert rst_n, give the target, pulse start, and wait for done (7.5 us
 at most). ``make trim`` runs this search of rtl/band_trim.sv in Icarus around
 the Verilog-A model at each corner, fitted there from block benches (section
-7), and confirms the picked code on the macro with the extracted blocks. The
-table below is written by it, with the residual against 2.59 GHz on the
-extracted blocks.
+7), and confirms the picked code on the macro extracted whole. The table
+below is written by it, with the residual against 2.59 GHz on the macro
+extracted whole.
 
 .. include:: trim_table.rst
 
@@ -277,8 +324,9 @@ inductor and bank loss. The phase is integrated in cycles on an internal node,
 and outp, outn and DIV8 follow it. The differential amplitude A follows
 dA/dt = (A/tau)(1 - (A/A_ss)^2) from EN, with tau = 2C/(g_small - g_tank).
 
-The model bench fits every parameter at its corner from block benches on the
-macro's netlist with the extracted blocks: the core's AC admittance at code 0
+The model bench fits every parameter at its corner from block benches of the
+extracted blocks, with the macro's top-level wiring typed in from its
+extraction (VCO macro design notes, section 8.1): the core's AC admittance at code 0
 and at each bank bit alone, and at a raised supply; and the core driven
 differentially by a sinusoid through 0.2 ohm at the oscillation amplitude and
 frequency, at five VTUNE points, two amplitudes and codes 0, 8 and 15, whose
@@ -304,11 +352,12 @@ against the 20 MHz of the own row code_range_transistors.
 =========
 
 Every block but the inductor is drawn in Magic by a Tcl script of its own
-from the kit's device generators, and every row of section 4 runs on the
-extracted netlists of all of them. Only capacitance is extracted. The
-inductor stays a lumped model outside the layout, and the wires between the
-blocks are estimated in the macro's schematic until the macro is assembled.
-The drawn blocks are listed below.
+from the kit's device generators, and the macro's script places them, with
+the head resistor, the tap and supply MIMs, the rings, the pins and the
+inductor pads, and wires them by coordinates. The macro measures 256 by
+530 um (0.136 mm2). Only capacitance is extracted. The inductor stays a
+lumped model outside the layout, on the TopMetal2 pads OUTP, TAP and OUTN at
+the top edge. The drawn blocks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -333,12 +382,20 @@ The drawn blocks are listed below.
    * - tspc_div2_fast, tspc_div2
      - 5.5 x 8.3, 5.5 x 7.6
      - pMOS over nMOS with shared diffusion in each series pair
+   * - vco_macro
+     - 256 x 530
+     - core on the tank axis, bias below, buffers mirrored at the core's
+       top edge, DIV8 and the dummy stage behind equal inverters, VC1 and VC2
+       up both sides of the core, each crossing under its own tank line
 
-Each block passes the kit's DRC and LVS in its own configuration, every N+
-area lies within 20 um of a substrate tie (LU.b) and the wide-line spacing
-holds (tools/rules.py). The extracted wiring of the mirrored nets (tank
-nodes, pair gates, varactor gates, buffer gates, LOP and LON) differs by at
-most 2% within each pair (own row symmetry).
+Each block and the assembled macro pass the kit's DRC and LVS in their own
+configurations, and the macro's LEF passes signoff's LEF check. Every N+ area
+lies within 20 um of a substrate tie (LU.b) and the wide-line spacing holds
+(tools/rules.py). The extracted wiring of the mirrored nets of the macro
+extracted whole (tank nodes, pair gates, varactor gates, buffer gates, LOP
+and LON) differs by at most 2% within each pair (own row symmetry).
+
+.. image:: vco_macro_layout.png
 
 .. image:: vco_core_layout.png
 
@@ -401,7 +458,7 @@ against each process, EN toggled while oscillating and a code step from 0 to
 lowered (VCO macro design notes, section 6.2). The crossings record in doc/
 holds every figure of the last run.
 
-Four planted faults, each a patch applied to a copy of the project, must turn
+Five planted faults, each a patch applied to a copy of the project, must turn
 a passing check into a failing one.
 
 .. list-table::
@@ -422,6 +479,9 @@ a passing check into a failing one.
    * - search_inverted
      - the search's comparison inverted in rtl/band_trim.sv
      - logic_bench
+   * - vc_crossed
+     - VC1 run on to the core's vc2 port in the macro's layout script
+     - LVS of the assembled macro
 
 10. What is not met
 ===================
@@ -447,3 +507,9 @@ The kit's KLayout DRC deck checks the wide-line spacing with shielding, which
 misses two wide lines facing each other. The core's own rule script checks it
 without shielding and finds no violation, and the finding stays in the
 pending list.
+
+With every MOS device of the assembled macro held to the kit's 1.5 V, in
+place of the core's alone, the first TSPC stage reads 1.457 V at 1.2 V and
+1.582 V at 1.32 V between two of its dynamic nodes (tt, run once outside
+CI). This is no row of the specification, and it stays in the pending list
+as an open finding until the stage is redrawn.

@@ -11,7 +11,7 @@ VCO macro design review record
 
 The plan was reviewed before design work by hunting one kind of failure at a
 time: ordinary operation, limits and mode changes, and budgets. Each failing
-case below was worked through by hand or against the kit's files, and the plan
+case below was worked through from its figures or against the kit's files, and the plan
 was changed to the fix before any circuit was drawn. No limit of the
 specification was eased.
 
@@ -183,7 +183,7 @@ The first transistor runs changed two parts of the plan.
 ================================================
 
 The revision of the plan for class C, the trim with a neutral code, the drawn
-core and the CPU budget was reviewed by working each case by hand from the
+core and the CPU budget was reviewed by working each case from the
 first cut's measured figures. Probe runs of the class-C plan followed, and a
 second reading of those runs corrected the record. The table keeps each case
 in the project's terms. R15 and R18 belonged to the two-state bias (a start
@@ -288,8 +288,8 @@ dropped when class C was shown out of reach, so both stand as dropped.
 
 The plan for drawing the remaining blocks, assembling the hard macro and
 adding the quadrature divide-by-2 was reviewed against the landed design
-(netlists, results and CPU tables), with every case worked by hand from the
-landed figures. R28 and R30 belong to the assembly of the macro and are
+(netlists, results and CPU tables), with every case worked from the
+landed figures. R28 and R30 belong to the assembly of the macro and were
 closed there; the rows below say where each one stands.
 
 .. list-table::
@@ -328,10 +328,13 @@ closed there; the rows below say where each one stands.
        and the extraction slowdown would take CI to 64 to 73 CPU-minutes on
        the faster machines.
      - high
-     - Configurations run two at a time, the function bench keeps three
-       DIV8 periods after 3 ns (15 ns in place of 20 ns), and the later
+     - Configurations run two at a time, the block configurations on a
+       quarter of the cores beside the macro's. The function bench keeps
+       two DIV8 periods after 3 ns (12.5 ns), the start-up record ends at
+       38 ns and the balance window holds 8 cycles (6.3 ns runs). The later
        mismatch bench holds only the buffers and the stage. Closed with the
-       assembled macro.
+       assembled macro; the figures of the whole CI run stand in the README,
+       section 7.
      - CI wall and CPU time with the table per bench in the README.
    * - R29
      - A 5.4 fF difference between LOP and LON uses the whole 2 deg
@@ -348,6 +351,8 @@ closed there; the rows below say where each one stands.
      - The macro instantiated the ideal inductor and had no inductor ports,
        so LVS of the assembled macro would fail.
      - medium
-     - The inductor moves to the harness and the macro gains pad ports.
-       Closed with the assembled macro.
-     - LVS of the assembled macro.
+     - The inductor moves to the harness and the macro gains the pad ports
+       outp, outn and tap, on TopMetal2 pads at its top edge. Closed with
+       the assembled macro.
+     - LVS of the assembled macro (signoff/vco_macro.toml), with the
+       vc_crossed fault caught by it.

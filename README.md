@@ -16,25 +16,30 @@ divide-by-8 feeds the band-trim search.
 
 Every block but the lumped inductor is drawn in Magic by a Tcl script of its
 own (the core, the bias block, the LO buffer and the two TSPC stages), and
-every row of the macro runs on their extracted netlists. Only the wires
-between the blocks are still estimated, until the macro is assembled. A
-Verilog-A model, fitted at each corner from block benches of the extracted
-blocks, carries a SystemVerilog band-trim search that picks the bank code,
-and the extracted transistors confirm the pick. The pair runs class AB, not
-class C (section 4). The datasheet is doc/datasheet.rst.
+layout/vco_macro.tcl assembles them into one hard macro of 256 by 530 um
+(0.136 mm2) with supply rings, pins on its edges and TopMetal2 pads for the
+external inductor. Magic writes its LEF abstract. Every row of the macro runs
+on the macro extracted whole, top-level wiring included, with the inductor as
+a lumped model on its pads. A Verilog-A model, fitted at each corner from
+block benches of the extracted blocks, carries a SystemVerilog band-trim
+search that picks the bank code, and the extracted transistors confirm the
+pick. The pair runs class AB, not class C (section 4). The datasheet is
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
- IREF ─►┌─────────┐ VC1,VC2 ┌───────────────── vco_core (drawn) ──────────────────┐
- T[2:0]►│vco_bias │────────►│ vco_pair   vco_varactor ◄─VTUNE   vco_capbank ◄─B[3:0]│
- EN ───►│         │ VVAR ──►│      outp ═══════════════════════════════ outn       │
-        └─────────┘         └──────┬─────────────────┬─────────────────────┬───────┘
-                                   │   vco_inductor (4 nH, Q 10), tap ◄─ R_head ◄─ VDD
-                              vco_buffer (p)                          vco_buffer (n)
-                                   ├──► LOP                                ├──► LON
-                                   └─► inv_4 ─► vco_div8 ─► DIV8           └─► inv_4 ─► dummy stage
-                                                              └──► band_trim ──► B[3:0]
+                    ┌──────────────────────────── vco_macro ─────────────────────────────┐
+ IREF ─►┌─────────┐ │ VC1,VC2 ┌───────────────── vco_core ─────────────────────┐         │
+ T[2:0]►│vco_bias │─┼────────►│ vco_pair  vco_varactor ◄─VTUNE  vco_capbank ◄─B[3:0]    │
+ EN ───►│         │ │ VVAR ──►│      outp ═══════════════════════════ outn     │         │
+        └─────────┘ │         └──────┬───────────────────────────────────┬─────┘         │
+                    │                │  pads OUTP, TAP, OUTN ◄─ R_head ◄─ VDD          │
+                    │           vco_buffer (p)                      vco_buffer (n)      │
+                    │                ├──► LOP                           ├──► LON        │
+                    │                └─► inv_4 ─► vco_div8 ─► DIV8      └─► inv_4 ─► dummy stage
+                    └────────────────────────────────────────────────────────────────────┘
+                     external 4 nH inductor on OUTP, OUTN and TAP;  DIV8 ──► band_trim ──► B[3:0]
 ```
 
 Each block is one hand-written SPICE subcircuit in ip/, and each drawn block's
@@ -47,31 +52,37 @@ and goes through the kit's stock OpenROAD flow (flow/).
 | vco_varactor   | ip/vco_varactor.sp   | 18 um AC-coupled MOS varactors biased from VVAR                 |
 | vco_capbank    | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
 | vco_core       | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the drawn block            |
-| vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss            |
+| vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss, outside the macro in the benches' harness |
 | vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 2 pF, the drawn block |
 | vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and a two-inverter output taper, one drawn cell placed twice |
 | tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold, drawn     |
 | tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter, drawn             |
 | vco_div8       | ip/vco_div8.sp       | tspc_div2_fast and two tspc_div2                                |
-| vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling, DIV8 and an equal dummy stage behind an sg13g2_inv_4 on each LO output |
+| vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling, DIV8 and an equal dummy stage behind an sg13g2_inv_4 on each LO output, pad ports for the external inductor |
 | band_trim      | rtl/band_trim.sv     | binary search of B[3:0] on DIV8 counts over 1 us                |
 | vco_model      | model/vco.va         | Verilog-A model: frequency, envelope, phase and DIV8            |
 
 ## 2. Pins
 
-The macro's pins are listed below.
+The macro's pins are listed below with the edge and layer of each, as Magic
+writes them into the LEF. Positions are in um from the macro's lower left
+corner; the tank axis lies at x = 128.
 
-| Pin     | Direction | Function                                                  |
-|---------|-----------|-----------------------------------------------------------|
-| VDD     | supply    | 1.08 to 1.32 V                                            |
-| VSS     | supply    | ground                                                    |
-| IREF    | input     | 50 uA bench current into the bias string, 2 us before EN  |
-| EN      | input     | enables the pair gates and the buffers                    |
-| VTUNE   | input     | 0.1 to 1.1 V, frequency rises with VTUNE                  |
-| B[3:0]  | input     | bank code, code 15 is the lowest band                     |
-| T[2:0]  | input     | VC trim, code 4 neutral, a higher code raises VC1 and lowers VC2 by 8 mV a code each |
-| LOP/LON | output    | rail-to-rail LO outputs, held high while EN is low        |
-| DIV8    | output    | LOP divided by 8                                          |
+| Pin     | Direction | Edge, layer        | Position, um               | Function |
+|---------|-----------|--------------------|----------------------------|----------|
+| VDD     | supply    | bottom, TopMetal2  | x 68 to 78, a tab of the VDD ring | 1.08 to 1.32 V |
+| VSS     | supply    | every edge, TopMetal1 | the VSS ring, 5 um wide | ground |
+| IREF    | input     | bottom, Metal3     | x 146.2                    | 50 uA bench current into the bias string, 2 us before EN |
+| EN      | input     | bottom, Metal3     | x 135.8                    | enables the pair gates and the buffers |
+| T[2:0]  | input     | bottom, Metal3     | x 120.2, 130.6, 125.4      | VC trim, code 4 neutral, a higher code raises VC1 and lowers VC2 by 8 mV a code each |
+| VTUNE   | input     | left, Metal3       | y 478.5                    | 0.1 to 1.1 V, frequency rises with VTUNE |
+| B[3:0]  | input     | left, Metal4       | y 226.5, 228.0, 229.5, 231.0 | bank code, code 15 is the lowest band |
+| LOP     | output    | top, Metal3        | x 97.4                     | rail-to-rail LO output, held high while EN is low |
+| LON     | output    | top, Metal3        | x 158.6                    | as LOP, in antiphase |
+| DIV8    | output    | top, Metal3        | x 72.4                     | LOP divided by 8 |
+| OUTP    | inductor  | top, TopMetal2 pad | x 111.5 to 123.5, 14 um high | tank node, one end of the external inductor |
+| OUTN    | inductor  | top, TopMetal2 pad | x 132.5 to 144.5, 14 um high | tank node, the other end |
+| TAP     | inductor  | top, TopMetal2 pad | x 126 to 130, 17 um high   | the inductor's centre tap, fed from VDD through the head resistor |
 
 The drawn core's ports are outp, outn, vc1, vc2, vvar, vtune, b0 to b3 and
 vss. Nothing inside the core uses VDD, so the core has no VDD port.
@@ -173,8 +184,10 @@ reach, with its three records in its out_of_reach key.
 Each drawn block has a Magic Tcl script in layout/ that places the kit's
 device generators and wires them by coordinates, with no router, and
 writes build/layout/NAME.gds (`make layout`); layout/extblock.py adds the
-EXTBlock layer that Magic leaves off rppd. The blocks and their sizes are
-listed below.
+EXTBlock layer that Magic leaves off rppd. layout/vco_macro.tcl reads the
+leaves' GDS files as they are and adds the macro's own devices, wires, rings,
+pins and pads, and layout/lef.tcl has Magic write build/lef/vco_macro.lef
+from the macro's GDS. The blocks and their sizes are listed below.
 
 | Block          | Script                   | Size, um       | Matching and notes |
 |----------------|--------------------------|----------------|--------------------|
@@ -183,20 +196,43 @@ listed below.
 | vco_buffer     | layout/vco_buffer.tcl    | 49.4 x 13.3    | one cell for both drains, feedback resistor folded so both ends lie at the first inverter |
 | tspc_div2_fast | layout/tspc_div2_fast.tcl| 5.5 x 8.3      | pMOS over nMOS, shared diffusion in each series pair |
 | tspc_div2      | layout/tspc_div2.tcl     | 5.5 x 7.6      | the floorplan of tspc_div2_fast with its own widths |
+| vco_macro      | layout/vco_macro.tcl     | 256 x 530      | core on the tank axis, bias below it, buffers mirrored at the core's top edge, DIV8 and the dummy stage behind their inverters beside them, VC1 and VC2 up both sides of the core |
+
+The macro's area is 0.136 mm2, against 0.15 mm2 in the own row macro_area.
+The bias block lies at the bottom with its pins on the bottom edge. VC1 and
+VC2 leave its top edge, run up both sides of the core on Metal5 and cross
+under the tank lines to the core's ports at its top edge, each under its own
+tank line. VTUNE enters from the left edge above the core and runs on past
+outn, so that both tank lines cross it alike, and EN runs round the bias on
+the right and across above both buffers. The tank lines continue on
+TopMetal2 from the core to the OUTP and OUTN pads, with each buffer's input
+abutting the outer side of its line, and TAP sits on the axis between them.
+The head resistor and the tap MIMs feed a TopMetal1 tap line under both tank
+lines. The supply MIMs lie beside the core. VSS is a TopMetal1 ring along the
+edge and VDD a TopMetal2 ring inside it, open at the top where the pads cross.
+
+![vco_macro layout](doc/vco_macro_layout.png)
 
 The core's tank nodes run on two TopMetal2 lines to their ports on the top
 edge, with the fixed MIMs, the pair's coupling MIMs, the pair, the varactors
 with their coupling MIMs, the 15 bank rows and the bias inverters below.
-The extracted wiring of each mirrored net pair is held within 2% by the own
-row symmetry (tools/symmetry.tcl, which sums the capacitors of the simulated
-netlist through the hierarchy). When the core was first drawn, its
+The extracted wiring of each mirrored net pair in the macro extracted whole is
+held within 2% by the own row symmetry (tools/symmetry.tcl, which sums the
+capacitors of the simulated netlist). When the core was first drawn, its
 extraction lowered the tank by 4.45% at tt, code 0 (VCO macro design notes,
-section 4), and the drawn leaves' failures and fixes are in section 7 there.
+section 4). The drawn leaves' failures and fixes are in section 7 there, and
+the assembly's in section 8.
 
 ![vco_core layout](doc/vco_core_layout.png)
 ![vco_bias layout](doc/vco_bias_layout.png)
 ![vco_buffer layout](doc/vco_buffer_layout.png)
 ![tspc_div2_fast layout](doc/tspc_div2_fast_layout.png)
+
+The views that ship are the SPICE subcircuits in ip/, the GDS and LEF of the
+macro that `make layout` builds (build/layout/vco_macro.gds,
+build/lef/vco_macro.lef), the Verilog-A model (model/vco.va) with its corner
+cards (model/corners), and band_trim's RTL (rtl/band_trim.sv) with its block
+routed by the kit's OpenROAD flow (flow/).
 
 The two locked layout rules are measured on every drawn block by
 tools/rules.py with KLayout's Python module, because both are distance and
@@ -215,20 +251,20 @@ prints with the rest of the run. The configurations are listed below.
 
 | Configuration          | Kind   | Holds                                                        | Verdict       |
 |------------------------|--------|--------------------------------------------------------------|---------------|
-| signoff/vco.toml       | models | every row of the macro, on every drawn block extracted       | SIGNOFF OPEN  |
+| signoff/vco.toml       | models | every row of the macro, on the macro extracted whole         | SIGNOFF OPEN  |
 | signoff/vco_core.toml  | analog | DRC, LVS, function_extracted with the core extracted, the pair_finger fault | SIGNOFF PASS |
 | signoff/vco_bias.toml  | analog | DRC, LVS, function_extracted with the bias block extracted   | SIGNOFF PASS  |
 | signoff/vco_buffer.toml| analog | DRC, LVS, function_extracted with both buffers extracted     | SIGNOFF PASS  |
 | signoff/vco_div8.toml  | analog | DRC, LVS of both TSPC stages, function_extracted with them extracted | SIGNOFF PASS |
+| signoff/vco_macro.toml | analog | DRC, LVS and the LEF check of the assembled macro, function_extracted on the macro extracted whole, macro_area, the vc_crossed fault | SIGNOFF PASS |
 
-The locked files of the assembled macro and of the quadrature stage
-(vco_macro, vco_quad) are copied too, and their configurations do not exist
-yet, so nothing includes them.
+The locked file of the quadrature stage (vco_quad) is copied too, and its
+configuration does not exist yet, so nothing includes it.
 
 ```
 make            # macro at tt: frequency, amplitude, power
 make check      # extractor and rule tests, the layout, then signoff run on each configuration
-make layout     # build/layout/NAME.gds of every drawn block from layout/NAME.tcl
+make layout     # build/layout/NAME.gds of every drawn block and the macro, and build/lef/vco_macro.lef
 make layout_png # a PNG of every drawn block, into doc/
 make halving    # function and balance benches at 3 ps and at 1.5 ps
 make attempts   # the three class-C attempts at five cases, into doc/class_c_attempts
