@@ -458,6 +458,125 @@ set divide_cut [copy_text divide_cut_short.txt "[join [lrange $divide_lines 0 47
 expect_failure divide_cut_short [list divide $divide_cut] truncated
 
 # ------------------------------------------------------------------------------
+# Quadrature divider
+# ------------------------------------------------------------------------------
+
+set f_lo              2.6e9
+set f_quadrature      1.3e9
+set quadrature_period [expr {1.0 / $f_quadrature}]
+set supply            1.2
+
+# A rail-to-rail output as a tanh of a sine, lagging by lag degrees and high
+# for duty percent of each period. The edges stay smooth so that the
+# interpolated crossings land where the formula puts them.
+proc quadrature_output {time lag duty} {
+    set phase [expr {2.0 * $::pi * $::f_quadrature * $time + 0.7 - $lag * $::pi / 180.0}]
+    set offset [expr {sin((0.5 - $duty / 100.0) * $::pi)}]
+    expr {$::supply * (0.5 + 0.5 * tanh(6.0 * (sin($phase) - $offset)))}
+}
+
+# Tank drains at f_lo, I and Q each as a complementary pair whose positive
+# output is high for duty_i (duty_q) percent, and a steady supply.
+proc quadrature_rows {stop lag args} {
+    set options [dict merge {duty_i 50.0 duty_q 50.0 q_ratio 1.0} $args]
+    set duty_i [dict get $options duty_i]
+    set duty_q [dict get $options duty_q]
+    set rows {}
+    foreach time [time_grid $stop] {
+        set tank [expr {0.5 * sin(2.0 * $::pi * $::f_lo * $time + 0.3)}]
+        set ip [quadrature_output $time 0.0 $duty_i]
+        set q_time [expr {$time * [dict get $options q_ratio]}]
+        set qp [quadrature_output $q_time $lag $duty_q]
+        lappend rows [list $time [expr {$::vcm + $tank}] [expr {$::vcm - $tank}] \
+            $ip [expr {$::supply - $ip}] $qp [expr {$::supply - $qp}] $::supply]
+    }
+    return $rows
+}
+
+proc quadrature_record {name lag args} {
+    write_record $name {time v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(vdd)} \
+        [quadrature_rows [expr {25 * $::quadrature_period}] $lag {*}$args]
+}
+
+# Q lagging I by 88, 90 and 92 deg
+set f_out_ghz  [expr {$f_quadrature * 1e-9}]
+set f_lo_ghz   [expr {$f_lo * 1e-9}]
+foreach lag {88 90 92} {
+    set lagging [quadrature_record quadrature_lag$lag.txt $lag]
+    expect_figures quadrature_lag_$lag [list quadrature $lagging] [list \
+        [list phase_deg    $lag        [expr {0.05 / $lag}]] \
+        [list div_ratio    2.0         5e-4] \
+        [list f_out_ghz    $f_out_ghz  1e-4] \
+        [list f_tank_ghz   $f_lo_ghz   1e-4] \
+        [list duty_ip_pct  50.0        2e-3] \
+        [list duty_qn_pct  50.0        2e-3] \
+        [list periods      20          1e-9]]
+}
+set quadrature_good $lagging
+
+# Q leading I reads negative
+set leading [quadrature_record quadrature_lead90.txt -90]
+expect_figures quadrature_lead_90 [list quadrature $leading -periods 10] [list \
+    [list phase_deg  -90.0  [expr {0.05 / 90.0}]] \
+    [list div_ratio  2.0    5e-4] \
+    [list periods    10     1e-9]]
+
+# unequal duties in both orders
+set duty_low [quadrature_record quadrature_duty48.txt 90 duty_i 48 duty_q 52]
+expect_figures quadrature_duty_ip_low [list quadrature $duty_low] [list \
+    [list duty_ip_pct  48.0  [expr {0.1 / 48.0}]] \
+    [list duty_in_pct  52.0  [expr {0.1 / 52.0}]] \
+    [list duty_qp_pct  52.0  [expr {0.1 / 52.0}]] \
+    [list duty_qn_pct  48.0  [expr {0.1 / 48.0}]]]
+set duty_high [quadrature_record quadrature_duty52.txt 90 duty_i 52 duty_q 48]
+expect_figures quadrature_duty_ip_high [list quadrature $duty_high] [list \
+    [list duty_ip_pct  52.0  [expr {0.1 / 52.0}]] \
+    [list duty_in_pct  48.0  [expr {0.1 / 48.0}]] \
+    [list duty_qp_pct  48.0  [expr {0.1 / 48.0}]] \
+    [list duty_qn_pct  52.0  [expr {0.1 / 52.0}]]]
+
+# bare names and renamed figures
+set rows [quadrature_rows [expr {10 * $quadrature_period}] 90]
+set bare [write_record quadrature_bare.txt {time lo_p lo_n i_p i_n q_p q_n avdd} $rows]
+expect_figures quadrature_bare_names [list quadrature $bare -p lo_p -n lo_n -ip i_p -in i_n \
+    -qp q_p -qn q_n -supply avdd -as {phase_deg iq_phase_deg}] [list \
+    [list iq_phase_deg  90.0  [expr {0.05 / 90.0}]] \
+    [list phase_deg     absent]]
+
+# broken records
+set channel [open $quadrature_good r]
+set quadrature_lines [split [string trimright [read $channel] "\n"] "\n"]
+close $channel
+
+# cut at a row end after two whole periods of I, one short of the least
+set last_row [lsearch -bisect -real [time_grid [expr {25 * $quadrature_period}]] \
+    [expr {3.5 * $quadrature_period}]]
+set quadrature_cut [copy_text quadrature_cut_short.txt \
+    "[join [lrange $quadrature_lines 0 [expr {$last_row + 1}]] \n]\n"]
+expect_failure quadrature_cut_short [list quadrature $quadrature_cut] truncated
+
+set garbled_lines $quadrature_lines
+lset garbled_lines 700 [regsub {^(\s*(?:\S+\s+){3})\S+} [lindex $garbled_lines 700] {\1high}]
+set quadrature_garbled [copy_text quadrature_garbled.txt "[join $garbled_lines \n]\n"]
+expect_failure quadrature_garbled [list quadrature $quadrature_garbled] non-numeric
+
+expect_failure quadrature_missing_column [list quadrature $quadrature_good -qn qb] "no column"
+expect_failure quadrature_missing_supply [list quadrature $quadrature_good -supply avdd] "no column"
+expect_failure quadrature_two_periods [list quadrature $quadrature_good -periods 2] "at least 3"
+
+set stuck_rows {}
+foreach row [quadrature_rows [expr {25 * $quadrature_period}] 90] {
+    lappend stuck_rows [lreplace $row 5 5 $supply]
+}
+set quadrature_stuck [write_record quadrature_stuck.txt \
+    {time v(outp) v(outn) v(ip) v(in) v(qp) v(qn) v(vdd)} $stuck_rows]
+expect_failure quadrature_flat_output [list quadrature $quadrature_stuck] flat
+
+# Q at the tank frequency
+set doubled [quadrature_record quadrature_q_doubled.txt 90 q_ratio 2.0]
+expect_failure quadrature_q_doubled [list quadrature $doubled] "one frequency"
+
+# ------------------------------------------------------------------------------
 # Start-up
 # ------------------------------------------------------------------------------
 

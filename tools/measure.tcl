@@ -11,7 +11,8 @@ set usage {usage:
   tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
-  tclsh tools/measure.tcl conduction FILE ?-p outp? ?-n outn? ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?}
+  tclsh tools/measure.tcl conduction FILE ?-p outp? ?-n outn? ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl quadrature FILE ?-p outp? ?-n outn? ?-ip ip? ?-in in? ?-qp qp? ?-qn qn? ?-supply vdd? ?-from T? ?-to T? ?-periods 20? ?-as PAIRS?}
 
 # ------------------------------------------------------------------------------
 # Subcommand table
@@ -32,6 +33,9 @@ set commands {
              figures {angle_1pct_deg angle_5pct_deg i1_i0 a_angle_1pct_deg b_angle_1pct_deg
                       a_angle_5pct_deg b_angle_5pct_deg a_i1_i0 b_i1_i0 a_peak_ma b_peak_ma
                       a_dc_ma b_dc_ma}}
+    quadrature {options {-p -n -ip -in -qp -qn -supply -from -to -periods -as}
+             figures {f_out_ghz f_tank_ghz div_ratio phase_deg duty_ip_pct duty_in_pct
+                      duty_qp_pct duty_qn_pct periods}}
 }
 
 set defaults {
@@ -39,6 +43,11 @@ set defaults {
     -n        outn
     -a        i1
     -b        i2
+    -ip       ip
+    -in       in
+    -qp       qp
+    -qn       qn
+    -supply   vdd
     -div      div8
     -level    {}
     -from     {}
@@ -51,6 +60,7 @@ set defaults {
 
 set least_cycles       5
 set least_periods      2
+set least_output_periods 3
 set least_samples      8
 set settle_tolerance   0.02
 set t90_fraction       0.9
@@ -145,7 +155,11 @@ proc parse_command_line {command arguments} {
             dict set options $name [parse_value $text "option $name"]
         }
     }
-    foreach {name least} [list -cycles 1 -periods $::least_periods] {
+    set least_periods $::least_periods
+    if {$command eq "quadrature"} {
+        set least_periods $::least_output_periods
+    }
+    foreach {name least} [list -cycles 1 -periods $least_periods] {
         set count [dict get $options $name]
         if {![string is integer -strict $count] || $count < $least} {
             usage_fail "$command: $name must be a whole number of at least $least"
@@ -478,6 +492,27 @@ proc cycle_frequency {crossings} {
     expr {([llength $crossings] - 1) / $span}
 }
 
+# Tank frequency over its whole cycles between the first and last of the
+# bounding crossings of a slower output. The tank is timed over the same span
+# as the output, so a drift of the tank across the record does not show up
+# in the ratio.
+proc tank_within {times diff bounds what owner path} {
+    set t_start [lindex $bounds 0 0]
+    set t_end   [lindex $bounds end 0]
+    set tank {}
+    foreach crossing [rising_crossings $times $diff \
+            [lindex $bounds 0 1] [expr {[lindex $bounds end 1] + 1}] 0.0] {
+        if {[lindex $crossing 0] >= $t_start && [lindex $crossing 0] <= $t_end} {
+            lappend tank $crossing
+        }
+    }
+    if {[llength $tank] < 2} {
+        fail "$path: $what has no whole cycle within the $owner\
+              \[$t_start, $t_end\] s"
+    }
+    cycle_frequency $tank
+}
+
 proc tank_frequency {record options} {
     set path  [dict get $record path]
     set times [lindex [dict get $record data] 0]
@@ -538,8 +573,6 @@ proc measure_tone {positional options} {
 # Divider
 # ------------------------------------------------------------------------------
 
-# The tank is timed over the same span as the DIV8 periods, so a drift of
-# the tank across the record does not show up in the ratio.
 proc measure_divide {positional options} {
     set record [single_record divide $positional]
     set path   [dict get $record path]
@@ -563,25 +596,126 @@ proc measure_divide {positional options} {
 
     # tank cycles inside the same span
     swing_check $diff $low $high $what $path
-    set t_start [lindex $periods 0 0]
-    set t_end   [lindex $periods end 0]
-    set tank {}
-    foreach crossing [rising_crossings $times $diff \
-            [lindex $periods 0 1] [expr {[lindex $periods end 1] + 1}] 0.0] {
-        if {[lindex $crossing 0] >= $t_start && [lindex $crossing 0] <= $t_end} {
-            lappend tank $crossing
-        }
-    }
-    if {[llength $tank] < 2} {
-        fail "$path: $what has no whole cycle within the DIV8 periods\
-              \[$t_start, $t_end\] s"
-    }
-    set f_tank [cycle_frequency $tank]
+    set f_tank [tank_within $times $diff $periods $what "DIV8 periods" $path]
 
     dict create \
         f_tank_ghz  [expr {$f_tank * 1e-9}] \
         f_div_ghz   [expr {$f_div * 1e-9}] \
         div_ratio   [expr {$f_tank / $f_div}]
+}
+
+# ------------------------------------------------------------------------------
+# Quadrature divider
+# ------------------------------------------------------------------------------
+
+# An angle in degrees mapped into (-180, 180].
+proc wrapped_degrees {angle} {
+    set angle [expr {fmod($angle, 360.0)}]
+    if {$angle > 180.0} {
+        set angle [expr {$angle - 360.0}]
+    } elseif {$angle <= -180.0} {
+        set angle [expr {$angle + 360.0}]
+    }
+    return $angle
+}
+
+# I periods come from the rising crossings of ip - in, and Q is timed from
+# each of them to the next rising crossing of qp - qn. Each duty is taken
+# over the output's own whole periods about half the mean supply.
+proc measure_quadrature {positional options} {
+    set record [single_record quadrature $positional]
+    set path   [dict get $record path]
+    set times  [lindex [dict get $record data] 0]
+    set outputs {}
+    foreach key {ip in qp qn} {
+        dict set outputs $key [column $record [dict get $options -$key]]
+    }
+    set supply_name [dict get $options -supply]
+    set supply [column $record $supply_name]
+    set tank   [difference $record $options]
+    set tank_what [differential_name $options]
+    set i_pair [dict create -p [dict get $options -ip] -n [dict get $options -in]]
+    set q_pair [dict create -p [dict get $options -qp] -n [dict get $options -qn]]
+    set i_diff [difference $record $i_pair]
+    set q_diff [difference $record $q_pair]
+    set i_what [differential_name $i_pair]
+    set q_what [differential_name $q_pair]
+    lassign [window $record [dict get $options -from] [dict get $options -to]] low high
+
+    foreach key {ip in qp qn} {
+        swing_check [dict get $outputs $key] $low $high "v([dict get $options -$key])" $path
+    }
+    swing_check $i_diff $low $high $i_what $path
+    swing_check $q_diff $low $high $q_what $path
+    swing_check $tank $low $high $tank_what $path
+
+    # I periods and tank
+    set periods [whole_cycles $times $i_diff $low $high 0.0 \
+        [dict get $options -periods] $::least_output_periods $i_what $path]
+    set count   [expr {[llength $periods] - 1}]
+    set f_out   [cycle_frequency $periods]
+    set f_tank  [tank_within $times $tank $periods $tank_what "I periods" $path]
+    set t_start [lindex $periods 0 0]
+    set t_end   [lindex $periods end 0]
+
+    # Q against I
+    set q_crossings [rising_crossings $times $q_diff $low $high 0.0]
+    set inside 0
+    foreach crossing $q_crossings {
+        if {[lindex $crossing 0] >= $t_start && [lindex $crossing 0] < $t_end} {
+            incr inside
+        }
+    }
+    if {abs($inside - $count) > 1} {
+        fail "$path: $q_what rises $inside times in $count periods of $i_what\
+              \[$t_start, $t_end\] s, so Q and I do not run at one frequency"
+    }
+
+    # Each phase is unwrapped about the first before the mean is taken, so a
+    # Q near 180 deg is not averaged to zero across the wrap.
+    set next 0
+    set phases {}
+    foreach start [lrange $periods 0 end-1] end [lrange $periods 1 end] {
+        set t_i [lindex $start 0]
+        while {$next < [llength $q_crossings] && [lindex $q_crossings $next 0] < $t_i} {
+            incr next
+        }
+        if {$next == [llength $q_crossings]} {
+            fail "$path: truncated record, $q_what does not rise after the I crossing at $t_i s"
+        }
+        set phase [expr {360.0 * ([lindex $q_crossings $next 0] - $t_i) / ([lindex $end 0] - $t_i)}]
+        if {[llength $phases] > 0} {
+            set phase [expr {$phase - 360.0 * round(($phase - [lindex $phases 0]) / 360.0)}]
+        }
+        lappend phases $phase
+    }
+    set phase [wrapped_degrees [expr {[tcl::mathop::+ {*}$phases] / $count}]]
+
+    set figures [dict create \
+        f_out_ghz   [expr {$f_out * 1e-9}] \
+        f_tank_ghz  [expr {$f_tank * 1e-9}] \
+        div_ratio   [expr {$f_tank / $f_out}] \
+        phase_deg   $phase]
+
+    # duty of each output
+    set level [expr {[span_mean $times $supply [list [lindex $times $low] $low] \
+        [list [lindex $times $high] [expr {$high - 1}]]] / 2.0}]
+    if {$level <= 0} {
+        fail "$path: supply v($supply_name) has no positive mean in\
+              \[[lindex $times $low], [lindex $times $high]\] s"
+    }
+    foreach key {ip in qp qn} {
+        set values [dict get $outputs $key]
+        set own [whole_cycles $times $values $low $high $level $count \
+            $::least_output_periods "v([dict get $options -$key])" $path]
+        set start [lindex $own 0 0]
+        set end   [lindex $own end 0]
+        dict set figures duty_${key}_pct \
+            [expr {100.0 * [time_above $times $values $level $start $end] / ($end - $start)}]
+    }
+
+    dict set figures periods $count
+    return $figures
 }
 
 # ------------------------------------------------------------------------------
