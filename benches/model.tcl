@@ -73,7 +73,8 @@ set lines [list "vco_model sweep" \
     "vb1    b1        0         0" \
     "vb2    b2        0         0" \
     "vb3    b3        0         0" \
-    "ndut   vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq   vco_fit" \
+    "venq   enq       0         $vdd" \
+    "ndut   vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq enq loip loin loqp loqn   vco_fit" \
     ".control" \
     "pre_osdi $osdi" \
     "set num_threads=1" \
@@ -96,7 +97,7 @@ lappend lines {*}[lmap bit {0 0 0 1} k {0 1 2 3} {string cat "alter vb$k dc = " 
     "alter vtn dc = $vtune_agree" \
     "tran 3p $model_stop 0 3p uic" \
     "let ghz = v(freq)" \
-    "wrdata [file join $folder model_tran.dat] outp outn div8 ghz" \
+    "wrdata [file join $folder model_tran.dat] outp outn div8 ghz loip loin loqp loqn" \
     ".endc" \
     ".end"
 if {[catch {run_ngspice $folder model_sweep [join $lines "\n"]} message]} {
@@ -137,7 +138,7 @@ proc model_at {code vtune} {
     dict get $::curves $code $key
 }
 
-# phase against the freq monitor, whole cycles of the tank and of DIV8
+# phase against the freq monitor, whole cycles of the tank, DIV8 and I
 if {[catch {exec [info nameofexecutable] $measure tone [file join $folder model_tran.dat] \
         -from $model_from 2>@1} tone]} {
     fail "measure.tcl tone failed on the model transient ($tone)"
@@ -146,9 +147,14 @@ if {[catch {exec [info nameofexecutable] $measure divide [file join $folder mode
         -from $model_from -periods 4 2>@1} divide]} {
     fail "measure.tcl divide failed on the model transient ($divide)"
 }
+if {[catch {exec [info nameofexecutable] $measure divide [file join $folder model_tran.dat] \
+        -div loip -from $model_from -periods 8 2>@1} quad]} {
+    fail "measure.tcl divide failed on the model's I output ($quad)"
+}
 if {[catch {
     set model_tran_ghz [printed $tone freq_ghz]
     set model_div_ghz  [expr {8.0 * [printed $divide f_div_ghz]}]
+    set model_quad_ratio [printed $quad div_ratio]
 } message]} {
     fail $message
 }
@@ -250,6 +256,7 @@ foreach code $codes_checked {
 puts [format "model_dc_ghz = %.6f" $model_dc_ghz]
 puts [format "model_tran_ghz = %.6f" $model_tran_ghz]
 puts [format "model_div8_x8_ghz = %.6f" $model_div_ghz]
+puts [format "model_quad_ratio = %.6f" $model_quad_ratio]
 puts [format "seen_temp_c = %.2f" [lindex [dict get $seen seen_temp_c] 0]]
 puts [format "seen_vdd_v = %.4f" [lindex [dict get $seen seen_vdd_v] 0]]
 

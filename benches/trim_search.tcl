@@ -158,7 +158,7 @@ proc trim_search::sweep {folder card vtune supply temperature} {
         "" $card ".temp $temperature" "" \
         "vdd vdd 0 $supply" "ven en 0 $supply" "vtune vtune 0 $vtune" \
         "vb0 b0 0 0" "vb1 b1 0 0" "vb2 b2 0 0" "vb3 b3 0 0" \
-        "nvco vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq vco_search" "" \
+        "nvco vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq 0 loip loin loqp loqn vco_search" "" \
         ".control" "set num_threads=1" "pre_osdi vco.osdi" "save v(freq)"]
 
     # one operating point a code, at the steady amplitude
@@ -251,9 +251,9 @@ proc trim_search::search_deck {path card image target vtune supply temperature e
         "* then crawled at the default 1 uV node tolerance. 1 mV, far below the" \
         "* bridges' swing, keeps its pace." \
         ".options vntol=1e-3" "" \
-        "* supplies and model" \
+        "* supplies and model, quadrature stage held off" \
         "vdd vdd 0 $supply" $en_source "vtune vtune 0 $vtune" \
-        "nvco vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq vco_search" "" \
+        "nvco vdd 0 en vtune b0 b1 b2 b3 outp outn div8 freq 0 loip loin loqp loqn vco_search" "" \
         "* reference clock, reset and start" \
         "vcontrol control 0 0" \
         "aclock control clk_d reference" \

@@ -7,10 +7,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vco_model(vdd, vss, en, vtune, b0, b1, b2, b3, outp, outn, div8, freq);
+module vco_model(vdd, vss, en, vtune, b0, b1, b2, b3, outp, outn, div8, freq, enq, ip, in, qp, qn);
 
 inout vdd, vss, en, vtune, b0, b1, b2, b3, outp, outn, div8, freq;
+input enq;
+output ip, in, qp, qn;
 electrical vdd, vss, en, vtune, b0, b1, b2, b3, outp, outn, div8, freq;
+electrical enq, ip, in, qp, qn;
 
 // tank phase and divider phase in cycles, envelope as ln(A / 1 V)
 electrical phase, count, envelope;
@@ -109,6 +112,7 @@ endfunction
 
 real supply, enable, v, x, c_var, c_var_swing, c_bank, c_ref, c_side, f_ref, f_tank, pull, f;
 real share, g_tank, a_ss, tau, ln_a, amp, clocked, ln_seed, ln_ss;
+real quad, half_cycle, i_level, q_level;
 
 // Fritsch-Carlson slope at an inner node from its two secants
 analog function real inner_slope;
@@ -245,6 +249,17 @@ analog begin
     V(outn, vss) <+ supply - v_head - 0.5 * amp * cos(`M_TWO_PI * V(phase));
     V(div8, vss) <+ supply * 0.5 * (1.0 - tanh(div_edge * cos(`M_TWO_PI * V(count) / 8.0)));
     V(freq, vss) <+ 1e-9 * f;
+
+    // The quadrature stage counts on the divider phase, so I and Q hold with
+    // EN low as DIV8 does. Q lags I by half a tank cycle.
+    quad = level(V(enq, vss), supply, v_logic);
+    half_cycle = `M_PI * V(count);
+    i_level = 0.5 * (1.0 + tanh(div_edge * sin(half_cycle)));
+    q_level = 0.5 * (1.0 - tanh(div_edge * cos(half_cycle)));
+    V(ip, vss) <+ supply * quad * i_level;
+    V(in, vss) <+ supply * quad * (1.0 - i_level);
+    V(qp, vss) <+ supply * quad * q_level;
+    V(qn, vss) <+ supply * quad * (1.0 - q_level);
 end
 
 endmodule
