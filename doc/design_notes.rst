@@ -833,7 +833,20 @@ missing instance the same way. The core bench finds the core's devices by
 their nets (every net either the core's port net, one named after xcore, or
 an unnamed one), which gives the same 97 devices as the extracted core alone.
 
-8.5 Divider stress
+8.5 Operating point of the mismatch samples
+-------------------------------------------
+
+On the macro extracted whole, the operating point of one balance sample at tt
+failed gmin and source stepping and hung in the transient operating point,
+and with 10 nS from every node to ground in place of 1 nS one sample at
+ss_hot failed the same way. The buffers' open-loop inverters sit near their
+trip points there, so LOP and LON settle anywhere between the rails (0.35 V
+and 1.02 V in one sample). A gmin of 100 pS with the 10 nS shunt converges on
+all 40 samples. With 100 nS the sample converged too, but the function
+bench's amplitude at tt rose by 5%, so that shunt was not kept; 10 nS moved
+the tank by 0.7 MHz and the gmin by nothing measurable.
+
+8.6 Divider stress
 ------------------
 
 With every MOS device of the assembled macro held to the stress limit, in
@@ -843,3 +856,73 @@ stage (st2 and y), whose dynamic nodes are pushed past the rails by the
 clock. The stress rows cover the core, so this is no row of the
 specification, and it stands in signoff/pending as an open finding of the
 divider until the stage is redrawn.
+
+9. Quadrature stage
+===================
+
+ip/vco_quad.sp divides LOP and LON by 2 in two static latches. The master's
+transmission gates open while LOP is high and the slave's while LON is high,
+and each latch drives a pair of inverters held by a minimum keeper. Every
+output is buffered, so the sg13g2_inv_2 loads stay off the loop, and a header
+and clamps park the outputs low with ENQ low. The loop's n side is released
+after its p side, so the stage starts from one state; with all four nodes
+released together it stayed at the symmetric point and never divided. The
+stage is not drawn yet and runs from its schematic behind the drawn buffers
+(benches quad and quad_fast), where a sine through 300 ohm stands in for the
+tank.
+
+9.1 Division at 3.5 GHz
+-----------------------
+
+The budget asks for a 3.5 GHz input to divide at ss_cold. Each latch must then
+settle within half an LO period (143 ps) on edges that the buffers give in
+about 100 ps at 1.08 V and -40 C. The table below gives the ratio of LO to I
+frequency at ss_cold and 3.5 GHz in the quad_fast bench, and the nominal
+phase at tt and 2.59 GHz, for each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ratio at 3.5 GHz, ss_cold
+     - Phase at 2.59 GHz, tt
+   * - clocked inverters (4.5/1.8 um) with a keeper
+     - 5.00
+     - 90.04 deg
+   * - transmission gates (2/3 um) and inverters, buffered outputs
+     - 3.14
+     - 90.09 deg
+   * - the same with the gates at 4/6 um and the inverters at 3/1.5 um
+     - 3.36
+     - 90.04 deg
+   * - the same with a two-inverter buffer on each clock
+     - 6.00
+     - 90.09 deg
+
+With ideal clocks of 25 ps edges the transmission-gate stage divides 3.5 GHz
+at ss_cold, so the buffers' edges set the limit: wider gates load LOP and LON
+and slow their edges as much as they speed the latch, and buffered clocks
+add their own delay in the loop. The row quad_toggle stays unmet in the
+pending list with these records. A ratioed latch (nMOS write into
+cross-coupled inverters) was tried on ideal clocks first and gave a 37% duty
+at tt, so it went no further.
+
+9.2 Phase over mismatch
+-----------------------
+
+The nominal phase of Q against I reads 90.09 to 90.16 deg at the four
+corners, and the duty of every output 49.8 to 50.3%. Over 10 mismatch samples
+a corner, with the drawn buffers' mismatch included, the phase spreads from
+87.96 to 93.51 deg, and 4 of 40 samples fall outside 88 to 92 deg. Doubling
+every width of the stage would cut its own spread by about 1.4, but that
+stage stopped dividing at ss_cold and 2.59 GHz, because its clock load slowed
+LOP and LON. The row quad_phase stays open in the pending list.
+
+9.3 Current with ENQ low
+------------------------
+
+The first bench averaged the stage's supply current over two LO periods after
+start, which read up to 2.2 uA and changed sign between samples, because the
+LO had not settled and the clock's displacement currents did not cancel. The
+off current is now the operating point's, with ENQ low, 0.15 to 0.17 uA,
+and the stage's power is averaged over six whole LO periods.
