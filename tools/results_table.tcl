@@ -34,6 +34,8 @@ set sources {
     buffer        "extracted buffer"
     bias          "extracted bias block"
     divider       "extracted buffer and TSPC stages"
+    quad          "stage schematic, extracted buffers"
+    quad_fast     "stage schematic, extracted buffers"
     tank          "schematic"
     rules         "drawn blocks and macro (GDS)"
     symmetry      "macro, extracted whole"
