@@ -29,7 +29,7 @@ rail-to-rail LO outputs. An sg13g2_inv_4 on LOP clocks a TSPC divide-by-8
 divider's load stays off the LO nets and both are loaded alike. The band-trim logic (band_trim) counts DIV8 over a 1 us window of the
 10 MHz reference and searches the bank code.
 
-The pair runs class AB on its fixed dual gate bias, not class C (section 10).
+The pair runs class AB on its fixed dual gate bias, not class C (section 11).
 
 .. code-block:: text
 
@@ -206,8 +206,9 @@ corners are those of section 9.
 
 .. include:: results_table.rst
 
-The pair's conduction angle (class_c_conduction) is the one row that is not
-met (section 10). The phase noise is a Leeson estimate from .noise, with the
+The pair's conduction angle (class_c_conduction) is not met, nor are the
+quadrature stage's phase over mismatch and its division of 3.5 GHz at ss_cold
+(sections 10 and 11). The phase noise is a Leeson estimate from .noise, with the
 pair's noise averaged over 16 phases of one cycle and the tank's Rp, and not a
 periodic noise analysis.
 
@@ -483,15 +484,108 @@ a passing check into a failing one.
      - VC1 run on to the core's vc2 port in the macro's layout script
      - LVS of the assembled macro
 
-10. What is not met
+10. Quadrature stage
+====================
+
+The quadrature divide-by-2 gives I and Q at half the LO frequency for the
+receiver's mixers. Two static latches of transmission gates and inverters,
+held by minimum keepers, divide LOP and LON: the master is open while LOP is
+high and gives I, the slave is open while LON is high and gives Q, so Q lags
+I by a quarter of the output period. Every output is buffered and drives an
+sg13g2_inv_2. With ENQ low a header removes the stage's supply and clamps
+park the four outputs low, and the loop's n side is released after its p
+side, so the stage starts from one state. The stage is designed and runs from
+its schematic behind the extracted buffers; it is not drawn and not yet in
+the macro, so its pins are not on the macro's edge. Its rows from the CI run
+recorded in the README are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - quad_ratio
+     - 1.99 to 2.01
+     - 2.0001
+     - 2.0002
+     - 2.0001
+     - 2.0002
+   * - quad_phase_nominal
+     - 88 to 92 deg
+     - 90.09
+     - 
+     - 
+     - 
+   * - quad_phase
+     - 88 to 92 deg
+     - 88.8 to 92.07
+     - 88.28 to 93.48
+     - 87.96 to 93.51
+     - 89.27 to 91.29
+   * - quad_duty_ip
+     - 48 to 52 %
+     - 49.89
+     - 50.33
+     - 49.86
+     - 50.09
+   * - quad_duty_in
+     - 48 to 52 %
+     - 49.88
+     - 50.31
+     - 49.84
+     - 50.09
+   * - quad_duty_qp
+     - 48 to 52 %
+     - 49.89
+     - 50.31
+     - 49.84
+     - 50.08
+   * - quad_duty_qn
+     - 48 to 52 %
+     - 49.88
+     - 50.33
+     - 49.87
+     - 50.09
+   * - quad_toggle
+     - 1.99 to 2.01
+     - 
+     - 
+     - 3.143
+     - 
+   * - quad_power
+     - 1.0 mW or less
+     - 0.2401
+     - 
+     - 
+     - 
+   * - quad_off_current
+     - 1.0 uA or less
+     - 0.1682
+     - 0.1577
+     - 0.1511
+     - 0.1854
+   * - quad_parked
+     - 0.05 V or less
+     - 0.01073
+     - 0.009513
+     - 0.01086
+     - 0.01361
+
+The phase row over mismatch and the division of a 3.5 GHz input at ss_cold
+are not met (section 11).
+
+11. What is not met
 ===================
 
 The pair runs class AB, not class C. Each pair device's channel current
 stays above 1% of its own peak for more than half of the cycle at every
-corner, against the 180 deg of the own row class_c_conduction: 235.7 to
-266.3 deg (ss_hot) on the extracted core in the CI run recorded in the README.
-With a fixed
-gate bias below threshold the pair's describing-function transconductance
+corner, against the 180 deg of the own row class_c_conduction: 229.9 to 263.0 deg (ss_hot)
+on the macro extracted whole in the CI run recorded in the README. With a
+fixed gate bias below threshold the pair's describing-function transconductance
 rises with the amplitude, so only the drain reaching triode ends the growth,
 and at 125 C the subthreshold slope and the compression of the gate swing
 widen the pulse further. Three attempts, each with a start level and a
@@ -502,6 +596,17 @@ across gate and drain, beyond the kit's 1.5 V. Class C would need a gate bias
 that falls as the amplitude grows, which the specification's single bias
 string does not provide. The row stands in the pending list as out of reach,
 with the three records of the VCO macro design notes (section 2).
+
+The quadrature stage's phase of Q against I spreads from 87.96 to 93.51 deg (4 of 40 samples outside 88 to 92 deg) over 10
+mismatch samples a corner, with the mismatch of the drawn buffers and of the
+stage together, against 88 to 92 deg. A stage with every width doubled
+would spread less but stopped dividing at ss_cold, because its clock load
+slowed LOP and LON. With a 3.5 GHz input at ss_cold the stage divides by
+3.14 in place of 2: each latch must settle within 143 ps on LO edges
+that the buffers give in about 100 ps there. Three recorded attempts
+(clocked-inverter latches, transmission-gate latches at two sizes, and
+buffered clocks) did not divide 3.5 GHz behind the buffers (VCO macro design
+notes, section 9). Both rows stay in the pending list.
 
 The kit's KLayout DRC deck checks the wide-line spacing with shielding, which
 misses two wide lines facing each other. The core's own rule script checks it

@@ -781,7 +781,10 @@ The function bench now ends after two DIV8 periods from 3 ns (12.5 ns in
 place of 15 ns), and the start-up record ends at 38 ns in place of 45 ns,
 with the gate's final level taken from 31 ns. At ss_hot the amplitude then
 reads 0.934 V against 0.926 V at 45 ns, because the varactor bias is still
-settling slowly, which leaves the row's margin as it was. KLU was tried in
+settling slowly, which leaves the row's margin as it was. The balance window
+holds 8 whole cycles in place of 12 (6.3 ns runs in place of 8 ns); the
+worst of its 40 samples stays below 0.2% against the 5% limit in the CI run
+recorded in the README. KLU was tried in
 place of ngspice's sparse solver: it ran the balance bench in four fifths of
 the time with the same figures, but it found the AC fit's matrix singular at
 the buffer's footer node at ff_cold, so the sparse solver stays.

@@ -289,8 +289,9 @@ dropped when class C was shown out of reach, so both stand as dropped.
 The plan for drawing the remaining blocks, assembling the hard macro and
 adding the quadrature divide-by-2 was reviewed against the landed design
 (netlists, results and CPU tables), with every case worked from the
-landed figures. R28 and R30 belong to the assembly of the macro and were
-closed there; the rows below say where each one stands.
+landed figures. R28 and R30 belong to the assembly of the macro; R30 was
+closed there and R28 stays open on the CI time. The rows below say where
+each one stands.
 
 .. list-table::
    :header-rows: 1
@@ -331,10 +332,10 @@ closed there; the rows below say where each one stands.
      - Configurations run two at a time, the block configurations on a
        quarter of the cores beside the macro's. The function bench keeps
        two DIV8 periods after 3 ns (12.5 ns), the start-up record ends at
-       38 ns and the balance window holds 8 cycles (6.3 ns runs). The later
-       mismatch bench holds only the buffers and the stage. Closed with the
-       assembled macro; the figures of the whole CI run stand in the README,
-       section 7.
+       38 ns and the balance window holds 8 cycles (6.3 ns runs). The
+       mismatch bench of the quadrature stage holds only the buffers, the
+       stage and their loads. Open: the whole CI run recorded in the README
+       (section 7) took 15.3 min and 89.3 CPU-minutes, over the budget.
      - CI wall and CPU time with the table per bench in the README.
    * - R29
      - A 5.4 fF difference between LOP and LON uses the whole 2 deg

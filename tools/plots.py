@@ -108,10 +108,13 @@ def corner_of(folder):
 
 
 # The cells that signoff wrote for the run say whether the core was the
-# extracted layout or its schematic.
+# extracted layout or its schematic, on its own or in the macro extracted
+# whole.
 def core_netlist(folder):
     path = os.path.join(folder, "cells.spice")
     text = read_text(path)
+    if re.search(r"^\*\s*vco_macro, extracted", text, re.MULTILINE):
+        return "macro extracted whole"
     if re.search(r"^\*\s*vco_core, extracted", text, re.MULTILINE):
         return "extracted core"
     if re.search(r"^\.subckt\s+vco_core\s", text, re.MULTILINE | re.IGNORECASE):

@@ -89,87 +89,123 @@ vss. Nothing inside the core uses VDD, so the core has no VDD port.
 
 ## 3. Results
 
-The table gives the worst figure over the corners of each row from the
-`signoff run` of each configuration in the whole CI run of section 7. Every
-macro figure comes from the macro with the extracted core and the other
-blocks as schematic transistors ("extracted core"). signoff's table marks
-these rows "on the schematic", because the blocks outside the core have no
-layout; the netlist of every run (cells.spice in its run folder) holds the
-extracted vco_core. The model rows compare the Verilog-A model, fitted at the
-corner from block benches of the extracted core, with the macro's
-transistors. The buffer, bias, divider and tank rows run their blocks alone
-on the schematic. The datasheet gives every row at every corner.
+The table gives the worst figure of each row over its corners (and mismatch
+samples) from the `signoff run signoff/vco.toml` in the whole CI run of
+section 7. "Macro, extracted whole" is the assembled macro's layout extracted
+as one netlist, every block and the top-level wiring included, with the
+lumped inductor on its pads; signoff's table calls these rows "on the
+schematic" only because the inductor and the harness's sg13g2_inv_1 load have
+no layout. The model rows compare the Verilog-A model, fitted at the corner
+from block benches of the extracted blocks with the macro's top-level wiring
+typed in from its extraction, with the macro's transistors. The buffer, bias
+and divider rows run those blocks alone, extracted. The quadrature rows run
+the stage from its schematic behind the extracted buffers (section 3.1). The
+datasheet gives every row at every corner.
 
-| Row                               | Limit             | Worst figure     | Corner            | Netlist        |
-|-----------------------------------|-------------------|------------------|-------------------|----------------|
-| function_typical (DIV8 ratio)     | 7.96 to 8.04      | 8.0000           | tt                | extracted core |
-| function (DIV8 ratio)             | 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
-| function_extracted (vco_core.toml)| 7.96 to 8.04      | 8.0002           | ff_cold           | extracted core |
-| coverage_low                      | 2.50 GHz or less  | 2.4170 GHz       | ff_cold           | extracted core |
-| coverage_high                     | 2.67 GHz or more  | 2.7510 GHz       | ss_hot            | extracted core |
-| startup (t90)                     | 30 ns or less     | 20.31 ns         | ss_hot            | extracted core |
-| amplitude                         | 0.8 V or more     | 0.926 V          | ss_hot            | extracted core |
-| balance, 10 samples a corner      | 5% or less        | 0.068%           | ff_cold, sample 3 | extracted core |
-| pushing                           | 120 MHz/V or less | 31.2 MHz/V       | ff_cold           | extracted core |
-| power                             | 10 mW or less     | 6.15 mW          | tt                | extracted core |
-| trim_residual                     | 35 MHz or less    | 11.07 MHz        | ss_cold           | model pick, extracted core |
-| model_agreement                   | 0.3% or less      | 0.091%           | ss_cold           | model and extracted core |
-| coverage_model_low                | 2.50 GHz or less  | 2.4169 GHz       | ff_cold           | model          |
-| coverage_model_high               | 2.67 GHz or more  | 2.7521 GHz       | ss_hot            | model          |
-| code_overlap                      | 20 MHz or more    | 31.2 MHz         | ss_hot            | model          |
-| buffer_startup                    | 30 ns or less     | 2.92 ns          | ss_cold           | schematic      |
-| buffer_stability                  | 60 deg or more    | 63.4 deg         | ff_cold           | schematic      |
-| logic_bench (failed checks)       | 0                 | 0                | model corners     | RTL on the model |
-| logic_reset (unknown outputs)     | 0                 | 0                |                   | RTL (Icarus)   |
-| flow_setup_slack                  | 0 ns or more      | 0.301 ns         | slow              | routed block   |
-| flow_hold_slack                   | 0 ns or more      | 0.072 ns         | fast              | routed block   |
-| flow_route (violations)           | 0                 | 0                |                   | routed block   |
-| rule_latchup (LU.b)               | 0                 | 0                | drawn core        | layout         |
-| rule_wide_spacing                 | 0                 | 0                | drawn core        | layout         |
-| phase_noise (stretch, estimate)   | -115 dBc/Hz       | -118.9 dBc/Hz    | tt                | extracted core |
-| stress_vds (own)                  | 1.5 V or less     | 1.348 V          | ff_cold           | extracted core |
-| stress_vgd (own)                  | 1.5 V or less     | 1.321 V          | ff_cold           | extracted core |
-| stress_vds_slow_high_supply (own) | 1.5 V or less     | 1.438 V          | ss_hot at 1.32 V  | extracted core |
-| stress_vgd_slow_high_supply (own) | 1.5 V or less     | 1.411 V          | ss_cold at 1.32 V | extracted core |
-| amplitude_fast_hot_low (own)      | 0.8 V or more     | 0.873 V          | ff, 1.08 V, 125 C | extracted core |
-| enable_restart (own)              | 30 ns or less     | 15.62 ns         | ss_cold           | extracted core |
-| code_range_transistors (own)      | 20 MHz or more    | 27.7 MHz         | ss_hot            | extracted core and model |
-| class_c_conduction (own)          | under 180 deg     | 266.3 deg, unmet | ss_hot            | extracted core |
-| tank_inductance (own)             | 3.96 to 4.04 nH   | 4.000 nH         | tt                | schematic      |
-| bias_headroom (own)               | 0.8 V or less     | 0.764 V          | ss_cold           | schematic      |
-| divider_toggle (own)              | 7.96 to 8.04      | 8.0000           | every corner      | schematic      |
+| Row | Limit | Worst figure | Corner | Netlist |
+|-----|-------|--------------|--------|---------|
+| function_typical | 7.96 to 8.04 | 8.0002  | tt | macro, extracted whole |
+| function | 7.96 to 8.04 | 8.0006  | ff_cold | macro, extracted whole |
+| coverage_low | 2.5 GHz or less | 2.4114 GHz | ff_cold | macro, extracted whole |
+| coverage_high | 2.67 GHz or more | 2.7407 GHz | ss_hot | macro, extracted whole |
+| startup | 30 ns or less | 22.533 ns | ss_hot | macro, extracted whole |
+| amplitude | 0.8 V or more | 0.93654 V | ss_hot | macro, extracted whole |
+| balance | 5 % or less | 0.12935 % | ff_cold sample 9 | macro, extracted whole |
+| pushing | 120 MHz/V or less | 28.06 MHz/V | ff_cold | macro, extracted whole |
+| power | 10 mW or less | 6.5124 mW | tt | macro, extracted whole |
+| trim_residual | 35 MHz or less | 16.89 MHz | ss_cold | model pick, macro extracted whole |
+| model_agreement | 0.3 % or less | 0.1005 % | ss_cold | model |
+| coverage_model_low | 2.5 GHz or less | 2.4121 GHz | ff_cold | model |
+| coverage_model_high | 2.67 GHz or more | 2.7407 GHz | ss_hot | model |
+| code_overlap | 20 MHz or more | 30.18 MHz | ss_hot | model |
+| buffer_startup | 30 ns or less | 1.8296 ns | ff_cold | extracted buffer |
+| buffer_stability | 60 deg or more | 72.868 deg | ff_cold | extracted buffer |
+| logic_bench | 0 | 0  | tt | RTL on the model |
+| logic_reset | 0 | 0  | tt | RTL (Icarus) |
+| flow_setup_slack | 0 ns or more | 0.3014 ns | tt | routed block |
+| flow_hold_slack | 0 ns or more | 0.072 ns | tt | routed block |
+| flow_route | 0 | 0  | tt | routed block |
+| rule_latchup | 0 | 0  | tt | drawn blocks and macro (GDS) |
+| rule_wide_spacing | 0 | 0  | tt | drawn blocks and macro (GDS) |
+| phase_noise | -115 dBc/Hz or less | -118.99 dBc/Hz | tt | macro extracted whole, estimate |
+| stress_vds | 1.5 V or less | 1.3524 V | ff_cold | macro, extracted whole |
+| stress_vgd | 1.5 V or less | 1.3172 V | ff_cold | macro, extracted whole |
+| stress_vds_slow_high_supply | 1.5 V or less | 1.4444 V | ss_hot vdd=1.32 | macro, extracted whole |
+| stress_vgd_slow_high_supply | 1.5 V or less | 1.4001 V | ss_cold vdd=1.32 | macro, extracted whole |
+| class_c_conduction | 180 deg or less | 263.04 deg, unmet | ss_hot | macro, extracted whole |
+| amplitude_fast_hot_low | 0.8 V or more | 0.87518 V | ff_cold temp=125 vdd=1.08 | macro, extracted whole |
+| enable_restart | 30 ns or less | 18.318 ns | ss_cold | macro, extracted whole |
+| code_range_transistors | 20 MHz or more | 26.73 MHz | ss_hot | model |
+| model_cards | 1 MHz or less | 0 MHz | tt | model pick, macro extracted whole |
+| symmetry | 2 % or less | 1.1756 % | tt | macro, extracted whole |
+| tank_inductance | 3.96 to 4.04 nH | 3.9999 nH | tt | schematic |
+| bias_headroom | 0.8 V or less | 0.76019 V | ss_cold | extracted bias block |
+| divider_toggle | 7.96 to 8.04 | 7.9999  | tt | extracted buffer and TSPC stages |
+| quad_ratio | 1.99 to 2.01 | 2.0002  | ff_cold | stage schematic, extracted buffers |
+| quad_phase_nominal | 88 to 92 deg | 90.088 deg | tt | stage schematic, extracted buffers |
+| quad_phase | 88 to 92 deg | 93.507 deg, unmet | ss_cold sample 8 | stage schematic, extracted buffers |
+| quad_duty_ip | 48 to 52 % | 50.329 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_in | 48 to 52 % | 50.309 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_qp | 48 to 52 % | 50.312 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_qn | 48 to 52 % | 50.334 % | ss_hot | stage schematic, extracted buffers |
+| quad_toggle | 1.99 to 2.01 | 3.1428, unmet | ss_cold | stage schematic, extracted buffers |
+| quad_power | 1.0 mW or less | 0.24014 mW | tt | stage schematic, extracted buffers |
+| quad_off_current | 1.0 uA or less | 0.18541 uA | ff_cold | stage schematic, extracted buffers |
+| quad_parked | 0.05 V or less | 0.013611 V | ff_cold | stage schematic, extracted buffers |
 
-The core configuration (signoff/vco_core.toml) passes the kit's DRC, LVS
-against the schematic of vco_core and its three child blocks, and
-function_extracted at every corner, and ends in SIGNOFF PASS. The phase noise
-is a Leeson estimate from .noise, with the pair's noise averaged over 16
-phases of one cycle, and the tank's Rp, not a periodic noise analysis. The
-stress rows hold every MOS device of the core, found by its nets.
+Every drawn block's configuration and the assembled macro's end in SIGNOFF
+PASS: DRC, LVS, function_extracted at every corner, and for the macro its LEF
+check and the own row macro_area (0.136 mm2). The phase noise is a Leeson
+estimate from .noise, with the pair's noise averaged over 16 phases of one
+cycle and the tank's Rp, not a periodic noise analysis. The stress rows hold
+every MOS device of the core, found by its nets in the macro extracted whole.
 signoff/vco.toml ends in SIGNOFF OPEN: every row is met but
-class_c_conduction, which stands in signoff/pending as out of reach
-(section 4). The pending list holds one more row, a finding in the kit's DRC
-deck (wide-line spacing checked with shielding), which tools/rules.py checks
-without.
+class_c_conduction, which stands in signoff/pending as out of reach (section
+4), and the two quadrature rows of section 3.1. The pending list also holds a
+finding in the kit's DRC deck (wide-line spacing checked with shielding),
+which tools/rules.py checks without, the stress of the first TSPC stage
+outside the specification's rows (VCO macro design notes, section 8.6), and
+the parts of the quadrature stage not built yet.
 
 The trim bench runs band_trim on the model at each corner and the macro at
 the code that it picks; the trim table (doc/trim_table.rst, from `make trim`)
-gives codes 7, 4, 4 and 10 at tt, ss_hot, ss_cold and ff_cold, 5.9 to
-11.1 MHz from 2.59 GHz on the extracted core. Four planted faults are caught.
-With the buffer's feedback resistor taken from the second inverter,
-buffer_startup reads 40 ns at every corner. With one pair finger left out of
-the layout script, LVS reports the outp device 42 um wide against the
-schematic's 56 um.
-With a bank MSB of 4 units in the schematic and the layout, code_overlap
-reads -24.6 MHz at ss_hot. With the search's comparison inverted, the logic
-bench counts 7 failures.
+gives codes 6, 3, 3 and 10 at tt, ss_hot, ss_cold and ff_cold, 1.0 to
+16.9 MHz from 2.59 GHz on the macro extracted whole. Six planted faults are
+caught: with the buffer's feedback resistor taken from the second
+inverter, buffer_startup reads 40 ns at every corner; with one pair finger
+left out of the core's layout script, LVS reports the outp device 42 um wide
+against the schematic's 56 um; with a bank MSB of 4 units in the schematic
+and the layout, code_overlap reads -25.2 MHz at ss_hot; with the search's
+comparison inverted, the logic bench counts 7 failures; with VC1 run on to
+the core's vc2 port in the macro's layout script, LVS of the assembled macro
+finds VC1 and VC2 joined and the core's vc1 port open; and with the
+quadrature stage's slave clocked by LOP, the phase of Q against I reads
+149.6 deg at tt.
+
+### 3.1 Quadrature stage
+
+The quadrature divide-by-2 (ip/vco_quad.sp) is designed: two static latches
+of transmission gates and inverters with minimum keepers, the master open
+while LOP is high and giving I, the slave open while LON is high and giving
+Q, with buffered outputs, a header and clamps that park the outputs low with
+ENQ low. It runs from its schematic behind the two extracted buffers, with
+every load that they carry in the macro, in the benches quad (2.59 GHz) and
+quad_fast (3.5 GHz), where a sine through 300 ohm stands in for the tank. The
+stage is not drawn and not in the macro yet; its layout, the pins ENQ, LOIP,
+LOIN, LOQP and LOQN, signoff/vco_quad.toml with the locked row
+quadrature_extracted, and the macro's xschem symbol stand in the pending list.
+Two rows are not met. Over 10 mismatch samples a corner the phase spreads
+from 87.96 to 93.51 deg (4 of 40 samples outside 88 to 92 deg), and a 3.5 GHz input at ss_cold is divided by 3.14, with three
+recorded attempts (VCO macro design notes, section 9). The Verilog-A model
+gives I and Q at half its tank phase, gated by ENQ, and tools/measure.tcl
+has a quadrature subcommand with its tests.
 
 ## 4. Operating class
 
 The pair runs class AB on its fixed dual gate bias. The core bench finds the
 pair's devices in the simulated netlist and times each one's channel current
-above 1% of its own peak: 243.9 deg at tt, 266.3 deg at ss_hot, 235.7 deg at
-ss_cold and 240.3 deg at ff_cold on the extracted core, with I1/I0 of 1.00 to
-1.09 and 5% angles of 198 to 232 deg (CI run of section 7). Three class-C attempts, each with a
+above 1% of its own peak: 229.9 to 263.0 deg (ss_hot) on the macro extracted whole
+(CI run of section 7). Three class-C attempts, each with a
 start level and a hand-over to a class-C level taken from the replica diode,
 were run at five cases by `make attempts` (a 5x pair, a 7x pair, and a
 coupling ratio of 0.875 with a lower tap). The wide pairs reached 181 deg at
@@ -287,54 +323,71 @@ logic bench reads the model cards that `make trim` writes into model/corners.
 The CPU time of each bench comes from the start and end times of each run's
 files in build/signoff/vco/spec of the `signoff run signoff/vco.toml` inside
 the whole CI run below, with every ngspice run on one thread and eight runs at
-a time on 8 cores. Every macro run simulates the extracted core. The flow
-runs on two threads, and its own count of CPU time is given.
+a time on 8 cores. Every macro run simulates the macro extracted whole. The
+flow runs on two threads, and its own count of CPU time is given.
 
-| Bench         | Runs | CPU time, min | Per run, s |
-|---------------|------|---------------|------------|
-| balance       | 40   | 7.5           | 11         |
-| startup       | 5    | 6.6           | 79         |
-| model         | 4    | 5.2           | 78         |
-| pushing       | 4    | 2.8           | 42         |
-| trim          | 4    | 2.2           | 33         |
-| flow          | 1    | 2.1           | 126        |
-| coverage      | 4    | 1.8           | 27         |
-| core          | 6    | 1.7           | 17         |
-| function      | 4    | 1.5           | 22         |
-| enable_toggle | 2    | 1.4           | 41         |
-| divider       | 4    | 0.9           | 13         |
-| logic         | 1    | 0.6           | 37         |
-| noise         | 1    | 0.5           | 29         |
-| buffer        | 4    | 0.5           | 7          |
-| power         | 1    | 0.4           | 23         |
-| bias          | 4    | 0.2           | 3          |
-| rules, tank, logic_reset | 3 | 0.0    | 0.3        |
-| Total         | 92   | 35.8          |            |
+| Bench | Runs | CPU time, min | Per run, s |
+|-------|------|---------------|------------|
+| balance | 40 | 14.4 | 22 |
+| startup | 5 | 11.6 | 139 |
+| model | 4 | 9.3 | 140 |
+| pushing | 4 | 6.3 | 94 |
+| quad | 44 | 5.9 | 8 |
+| enable_toggle | 2 | 5.4 | 162 |
+| trim | 4 | 4.8 | 72 |
+| coverage | 4 | 4.7 | 71 |
+| divider | 4 | 2.9 | 43 |
+| core | 6 | 2.8 | 28 |
+| function | 4 | 2.3 | 35 |
+| flow | 1 | 2.3 | 137 |
+| buffer | 4 | 1.7 | 25 |
+| power | 1 | 0.8 | 51 |
+| noise | 1 | 0.8 | 50 |
+| logic | 1 | 0.8 | 48 |
+| bias | 4 | 0.3 | 4 |
+| quad_fast | 1 | 0.2 | 10 |
+| rules | 1 | 0.0 | 2 |
+| tank | 1 | 0.0 | 0 |
+| symmetry | 1 | 0.0 | 0 |
+| logic_reset | 1 | 0.0 | 0 |
+| Total | 138 | 77.4 | |
 
-The planted faults rerun their rows in copies of the project: bank_msb the
-model bench at four corners (4.7 CPU-min, with the layout rebuilt),
-search_inverted the logic bench (0.7) and buffer_feedback the buffer bench
-(0.4). signoff/vco_core.toml adds the function bench on the extracted core at
-four corners (1.5 CPU-min), and DRC, LVS and the layout fault in about 10 s.
-The coverage and pushing runs were cut from 20 to 12 ns in this step, which
-took them from 10.5 to 4.6 CPU-minutes.
+The planted faults rerun their rows in copies of the project after the spec
+check, one after another: bank_msb the model bench at four corners with the
+layout rebuilt, search_inverted the logic bench, buffer_feedback the buffer
+bench, and quad_slave_clock the quad bench at tt (273 s of wall
+time in all). The configurations of the drawn blocks and of the assembled
+macro run beside it on a quarter of the cores, one after another; each runs
+DRC, LVS and the function bench at four corners, and the macro's adds its LEF
+check and the vc_crossed fault.
 
 The whole of `.ci/run` (extractor and rule tests, the layout, and
-`signoff run` on both configurations) in a clean clone with an empty HOME,
-measured with /usr/bin/time, took 8.2 min of wall time and 43.4 CPU-minutes
-on 8 cores (42.3 min user, 1.1 min system), on the machine where the first
-cut's CI took about 6 min. A second run on the final commit, from a clone in
-/tmp with an empty HOME, took 8.4 min and 45.0 CPU-minutes with the same
-figures; there no shared lock folder lies beside the clone, so signoff's lock
-check read not applicable, where the first run passed it.
+`signoff run` on every configuration) in a clean clone beside the shared
+folder, with an empty HOME, measured with /usr/bin/time, took 15.3 min of
+wall time and 89.3 CPU-minutes on 8 cores (87.6 min user, 1.7 min system).
+The plan asks for about 11 min and 60 CPU-minutes on the faster machine kind
+and 30 min of wall time on the slower. If this run was on the faster kind,
+which the run does not tell, it is over the first two by 39% and 49%. The run
+before it, on the commit before the quadrature phase row took its samples at
+every corner, took 13.0 min and 72.9 CPU-minutes; in this one the start-up,
+model, pushing and enable-toggle runs took 13 to 38% longer each with the
+same decks, so part of the difference lies in the machine. The function
+bench's two DIV8 periods, the 38 ns start-up record, the 8-cycle balance
+window and the block configurations on a quarter of the cores are the cuts
+made so far (VCO macro design notes, section 7.10), and the quadrature
+stage's mismatch bench adds 6.1 CPU-minutes. R28 in the review record stays
+open on this figure.
 
 ## 8. Integration step
 
-`make halving` ran the function bench at tt at its 3 ps step and at 1.5 ps on
-the extracted core. The tank frequency moved from 2.8355 GHz to 2.8359 GHz,
-by 0.014%, against the plan's bound of 0.05% (trapezoidal integration). The
-balance figure of tt samples 1 and 2 moved from 0.0152% to 0.0154% and from
-0.0750% to 0.0752%, by 0.0002 percentage points against a bound of 0.1.
+`make halving` ran the function bench (12.5 ns) and the balance bench
+(6.3 ns) at tt at their 3 ps step and at 1.5 ps on the macro extracted
+whole. The tank frequency moved from 2.8478 GHz to 2.8483 GHz, by 0.018%,
+against the plan's bound of 0.05% (trapezoidal integration). The balance
+figure of tt sample 2 moved from 0.0273% to 0.0277%; sample 1 moved from
+0.1222% to 0.0817%, because its imbalance at the neutral code lies near the
+half-code boundary and the finer step picked the trim code one lower. Both
+stay within the bound of 0.1 percentage points.
 
 ## 9. Documents
 
