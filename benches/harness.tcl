@@ -107,10 +107,8 @@ proc harness_body {harness netlist} {
     return [list [known_nodesets [flat_names [join $body "\n"] $known] $known] $known]
 }
 
-# A nodeset on a node that the netlist lacks stops ngspice. Where a layout
-# fault leaves the macro's inner nets unnamed, the nodesets on them are
-# dropped, so the run starts from Newton's own guess there.
-proc known_nodesets {body known} {
+# The deck's top-level instances of known subcircuits, name -> subcircuit
+proc top_instances {body known} {
     set instances {}
     foreach line [split $body "\n"] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -118,6 +116,14 @@ proc known_nodesets {body known} {
             dict set instances [lindex $words 0] [lindex $words end]
         }
     }
+    return $instances
+}
+
+# A nodeset on a node that the netlist lacks stops ngspice. Where a layout
+# fault leaves the macro's inner nets unnamed, the nodesets on them are
+# dropped, so the run starts from Newton's own guess there.
+proc known_nodesets {body known} {
+    set instances [top_instances $body $known]
     set result {}
     set in_nodeset 0
     foreach line [split $body "\n"] {
@@ -153,13 +159,7 @@ proc known_nodesets {body known} {
 # joined by underscores, as signoff does for a plain deck, so a probe such as
 # xdut.xbufp.gate becomes xdut.xbufp_gate where the macro has no xbufp.
 proc flat_names {body known} {
-    set instances {}
-    foreach line [split $body "\n"] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[string match x* [lindex $words 0]] && [dict exists $known [lindex $words end]]} {
-            dict set instances [lindex $words 0] [lindex $words end]
-        }
-    }
+    set instances [top_instances $body $known]
     set result {}
     set rest $body
     while {[regexp -indices -nocase {\m(x[a-z0-9_]*)\.([a-z0-9_]+)\.([a-z0-9_.]+)} $rest match top child tail]} {

@@ -68,6 +68,8 @@ xlin   yin    in    vdd  0  sg13g2_inv_2
 xlqp   yqp    qp    vdd  0  sg13g2_inv_2
 xlqn   yqn    qn    vdd  0  sg13g2_inv_2
 
+.save v(tp) v(tn) v(ip) v(in) v(qp) v(qn) v(vdd) v(vquad) v(lop) v(lon) i(vquad)
+
 .control
 set num_threads=1
 run

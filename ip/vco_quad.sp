@@ -13,7 +13,7 @@
 
 * enable
 xpe   vq    enqb  vdd   vdd  sg13_lv_pmos  w=30u   l=0.13u    ; header, small drop at the stage's peak current, 0.2 uA off
-xie1  enqb  enq   vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+xie1  enqb  enq   vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u    ; drives only gates, on the plain supply
 xie2  enqb  enq   vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xid1  enqx  enqb  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.5u     ; long devices delay the n-side release
 xid2  enqx  enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.5u
@@ -21,7 +21,7 @@ xid3  enqd  enqx  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.5u
 xid4  enqd  enqx  vss   vss  sg13_lv_nmos  w=0.3u  l=0.5u
 
 * clamps, loop p side and outputs on enqb, loop n side on enqd
-xcm1  li    enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xcm1  li    enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u    ; clamps hold unpowered nodes, so the least load on each
 xcm2  lin   enqd  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xcm3  lq    enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 xcm4  lqn   enqd  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
