@@ -159,11 +159,11 @@ crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim benches/crossings/crossings.toml bias buffer divider function startup \
+	    $(SIGNOFF) sim benches/crossings/crossings.toml bias buffer divider function startup quad \
 	        --corner $$corner -j 4 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	    echo "exit $$?" >> build/crossings/$$corner.log; \
 	done
-	$(SIGNOFF) sim benches/crossings/crossings.toml enable_toggle code_step --corner tt,ss_cold,ff_cold \
+	$(SIGNOFF) sim benches/crossings/crossings.toml enable_toggle code_step quad_enq_toggle quad_en_low --corner tt,ss_cold,ff_cold \
 	    -j 4 --out build/crossings/modes > build/crossings/modes.log 2>&1; \
 	    echo "exit $$?" >> build/crossings/modes.log
 	$(TCLSH) benches/crossings/record.tcl build/crossings $(CROSSING_CORNERS) modes > doc/crossings_record.txt

@@ -8,9 +8,10 @@
 * and the quadrature stage's clock inputs with 5 fF of wire each, estimated
 * until the stage is placed. Each output drives an sg13g2_inv_2. The stage has
 * a supply of its own, so its current is read alone: with ENQ low at the
-* operating point, and at speed from en_time + 3 ns. The post script measures from
-* there too, so the outputs are in quadrature within 3 ns of ENQ rising. A
-* deck sets f_lo and its .tran before it includes this file.
+* operating point, and at speed from en_time + 3 ns. The post script measures
+* from there too, so the outputs are in quadrature within 3 ns of ENQ rising.
+* A deck sets f_lo and en_time, drives EN and ENQ, and gives its .tran before
+* it includes this file.
 
 .include ../ip/vco_buffer.sp
 .include ../ip/tspc_div2.sp
@@ -18,7 +19,7 @@
 .include ../ip/vco_div8.sp
 .include ../ip/vco_quad.sp
 
-.param en_time=1.2n vcm={vdd - 0.3}
+.param vcm={vdd - 0.3}
 .csparam f_lo={f_lo}
 .csparam en_time={en_time}
 
@@ -28,8 +29,6 @@
 
 vdd    vdd    0  {vdd}
 vquad  vquad  0  {vdd}
-ven    en     0  {vdd}
-venq   enq    0  pwl(0 0 {en_time} 0 {en_time + 50p} {vdd})
 
 vtp    tp     0  sin({vcm} 0.6 {f_lo})
 vtn    tn     0  sin({vcm} -0.6 {f_lo})
@@ -62,7 +61,7 @@ xdum   dumclk dumout vdd 0  tspc_div2_fast
 * Quadrature stage and its loads
 * ------------------------------------------------------------------------------
 
-xquad  lop lon enq ip in qp qn vquad 0  vco_quad
+xquad  lop lon en enq ip in qp qn vquad 0  vco_quad
 xlip   yip    ip    vdd  0  sg13g2_inv_2
 xlin   yin    in    vdd  0  sg13g2_inv_2
 xlqp   yqp    qp    vdd  0  sg13g2_inv_2
@@ -98,4 +97,7 @@ echo "power_mw = $&power_mw"
 let parked = abs(v(ip)) + abs(v(in)) + abs(v(qp)) + abs(v(qn))
 meas tran parked_v max parked from=0.2n to=$&off_stop
 echo "parked_v = $&parked_v"
+
+* swing of one output at speed, for the mode changes
+meas tran ip_swing_v pp v(ip) from=$&on_start to=$&on_stop
 .endc

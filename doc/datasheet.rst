@@ -492,8 +492,8 @@ receiver's mixers. Two static latches of transmission gates and inverters,
 held by minimum keepers, divide LOP and LON: the master is open while LOP is
 high and gives I, the slave is open while LON is high and gives Q, so Q lags
 I by a quarter of the output period. Every output is buffered and drives an
-sg13g2_inv_2. With ENQ low a header removes the stage's supply and clamps
-park the four outputs low, and the loop's n side is released after its p
+sg13g2_inv_2. With EN or ENQ low a header removes the stage's supply and
+clamps park the four outputs low, and the loop's n side is released after its p
 side, so the stage starts from one state. The stage is designed and runs from
 its schematic behind the extracted buffers; it is not drawn and not yet in
 the macro, so its pins are not on the macro's edge. Its rows from the CI run

@@ -929,3 +929,24 @@ start, which read up to 2.2 uA and changed sign between samples, because the
 LO had not settled and the clock's displacement currents did not cancel. The
 off current is now the operating point's, with ENQ low, 0.15 to 0.17 uA,
 and the stage's power is averaged over six whole LO periods.
+
+9.4 Mode changes
+----------------
+
+``make crossings`` runs the quad bench at the six crossings and two mode
+changes of the stage. With ENQ low for 1 ns while the LO runs, the stage is in
+quadrature again 3 ns after ENQ rises (90.00 deg at tt). The first run with EN
+low and ENQ high found the disabled buffers holding LOP and LON both high, so
+the nMOS gates of both latches were open and the loop ran as a ring at its
+own rate, drawing 0.30 mW at tt with its outputs swinging 1.23 V. The stage
+now takes EN too, and a NAND of EN and ENQ drives its header and clamps, so
+with EN low it draws 0.2 uW and its outputs stay parked, whatever ENQ. The
+nominal figures at 2.59 GHz did not move (90.09 deg, 0.240 mW at tt).
+
+The last ``make crossings`` ran on the macro extracted whole, with the quad
+bench added at each crossing. Every row held at the six crossings but
+quad_phase over its mismatch samples, which read 87.65 to 92.94 deg at slow
+process, -40 C, high rppd and low MIM (3 of 10 outside). The stage's nominal
+phase lay within 90.08 to 90.13 deg, its duty within 49.65 to 50.40% and its
+power at most 0.30 mW. The crossings record holds every figure.
+

@@ -7,14 +7,18 @@
 * inverters, held by a minimum keeper while its gates are open. Every output
 * is buffered, so the next stage's load stays off the loop. With ENQ low the
 * header is off and every node is clamped low; the loop's n side is released
-* after its p side, so the stage starts from one state.
+* after its p side, so the stage starts from one state. EN gates the stage
+* too, because the disabled buffers hold LOP and LON both high, which would
+* open both latches at once.
 
-.subckt vco_quad lop lon enq ip in qp qn vdd vss
+.subckt vco_quad lop lon en enq ip in qp qn vdd vss
 
 * enable
 xpe   vq    enqb  vdd   vdd  sg13_lv_pmos  w=30u   l=0.13u    ; header, small drop at the stage's peak current, 0.2 uA off
-xie1  enqb  enq   vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u    ; drives only gates, on the plain supply
-xie2  enqb  enq   vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xie1  enqb  enq   vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u    ; NAND of EN and ENQ, drives only gates, on the plain supply
+xie2  enqb  en    vdd   vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+xie3  enqb  enq   ens   vss  sg13_lv_nmos  w=0.6u  l=0.13u
+xie4  ens   en    vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u
 xid1  enqx  enqb  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.5u     ; long devices delay the n-side release
 xid2  enqx  enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.5u
 xid3  enqd  enqx  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.5u

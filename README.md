@@ -188,7 +188,7 @@ The quadrature divide-by-2 (ip/vco_quad.sp) is designed: two static latches
 of transmission gates and inverters with minimum keepers, the master open
 while LOP is high and giving I, the slave open while LON is high and giving
 Q, with buffered outputs, a header and clamps that park the outputs low with
-ENQ low. It runs from its schematic behind the two extracted buffers, with
+EN or ENQ low. It runs from its schematic behind the two extracted buffers, with
 every load that they carry in the macro, in the benches quad (2.59 GHz) and
 quad_fast (3.5 GHz), where a sine through 300 ohm stands in for the tank. The
 stage is not drawn and not in the macro yet; its layout, the pins ENQ, LOIP,
