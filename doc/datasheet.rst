@@ -511,7 +511,7 @@ recorded in the README are listed below.
    * - quad_ratio
      - 1.99 to 2.01
      - 2.0001
-     - 2.0002
+     - 2.0001
      - 2.0001
      - 2.0002
    * - quad_phase_nominal
@@ -522,10 +522,10 @@ recorded in the README are listed below.
      - 
    * - quad_phase
      - 88 to 92 deg
-     - 88.8 to 92.07
-     - 88.28 to 93.48
-     - 87.96 to 93.51
-     - 89.27 to 91.29
+     - 88.61 to 91.75
+     - 87.86 to 92.8
+     - 87.63 to 92.98
+     - 89.04 to 91.23
    * - quad_duty_ip
      - 48 to 52 %
      - 49.89
@@ -541,20 +541,20 @@ recorded in the README are listed below.
    * - quad_duty_qp
      - 48 to 52 %
      - 49.89
-     - 50.31
+     - 50.33
      - 49.84
      - 50.08
    * - quad_duty_qn
      - 48 to 52 %
      - 49.88
-     - 50.33
+     - 50.32
      - 49.87
      - 50.09
    * - quad_toggle
      - 1.99 to 2.01
      - 
      - 
-     - 3.143
+     - 3.133
      - 
    * - quad_power
      - 1.0 mW or less
@@ -565,15 +565,15 @@ recorded in the README are listed below.
    * - quad_off_current
      - 1.0 uA or less
      - 0.1682
-     - 0.1577
+     - 0.1578
      - 0.1511
      - 0.1854
    * - quad_parked
      - 0.05 V or less
-     - 0.01073
-     - 0.009513
-     - 0.01086
-     - 0.01361
+     - 0.01073 to 0.01073
+     - 0.009495 to 0.009495
+     - 0.01084 to 0.01084
+     - 0.01361 to 0.01361
 
 The phase row over mismatch and the division of a 3.5 GHz input at ss_cold
 are not met (section 11).
@@ -597,12 +597,12 @@ that falls as the amplitude grows, which the specification's single bias
 string does not provide. The row stands in the pending list as out of reach,
 with the three records of the VCO macro design notes (section 2).
 
-The quadrature stage's phase of Q against I spreads from 87.96 to 93.51 deg (4 of 40 samples outside 88 to 92 deg) over 10
+The quadrature stage's phase of Q against I spreads from 87.63 to 92.98 deg (6 of 40 samples outside 88 to 92 deg) over 10
 mismatch samples a corner, with the mismatch of the drawn buffers and of the
 stage together, against 88 to 92 deg. A stage with every width doubled
 would spread less but stopped dividing at ss_cold, because its clock load
 slowed LOP and LON. With a 3.5 GHz input at ss_cold the stage divides by
-3.14 in place of 2: each latch must settle within 143 ps on LO edges
+3.13 in place of 2: each latch must settle within 143 ps on LO edges
 that the buffers give in about 100 ps there. Three recorded attempts
 (clocked-inverter latches, transmission-gate latches at two sizes, and
 buffered clocks) did not divide 3.5 GHz behind the buffers (VCO macro design

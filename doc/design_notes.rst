@@ -916,7 +916,8 @@ at tt, so it went no further.
 The nominal phase of Q against I reads 90.09 to 90.16 deg at the four
 corners, and the duty of every output 49.8 to 50.3%. Over 10 mismatch samples
 a corner, with the drawn buffers' mismatch included, the phase spreads from
-87.96 to 93.51 deg, and 4 of 40 samples fall outside 88 to 92 deg. Doubling
+87.63 to 92.98 deg, and 6 of 40 samples fall outside 88 to 92 deg (the CI run
+recorded in the README, with the stage enabled by EN and ENQ together). Doubling
 every width of the stage would cut its own spread by about 1.4, but that
 stage stopped dividing at ss_cold and 2.59 GHz, because its clock load slowed
 LOP and LON. The row quad_phase stays open in the pending list.

@@ -59,6 +59,7 @@ and goes through the kit's stock OpenROAD flow (flow/).
 | tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter, drawn             |
 | vco_div8       | ip/vco_div8.sp       | tspc_div2_fast and two tspc_div2                                |
 | vco_macro      | ip/vco_macro.sp      | all blocks, head resistor at the centre tap, decoupling, DIV8 and an equal dummy stage behind an sg13g2_inv_4 on each LO output, pad ports for the external inductor |
+| vco_quad       | ip/vco_quad.sp       | quadrature divide-by-2 from two static latches, enabled by EN and ENQ, not yet in the macro |
 | band_trim      | rtl/band_trim.sv     | binary search of B[3:0] on DIV8 counts over 1 us                |
 | vco_model      | model/vco.va         | Verilog-A model: frequency, envelope, phase and DIV8            |
 
@@ -143,15 +144,15 @@ datasheet gives every row at every corner.
 | divider_toggle | 7.96 to 8.04 | 7.9999  | tt | extracted buffer and TSPC stages |
 | quad_ratio | 1.99 to 2.01 | 2.0002  | ff_cold | stage schematic, extracted buffers |
 | quad_phase_nominal | 88 to 92 deg | 90.088 deg | tt | stage schematic, extracted buffers |
-| quad_phase | 88 to 92 deg | 93.507 deg, unmet | ss_cold sample 8 | stage schematic, extracted buffers |
-| quad_duty_ip | 48 to 52 % | 50.329 % | ss_hot | stage schematic, extracted buffers |
-| quad_duty_in | 48 to 52 % | 50.309 % | ss_hot | stage schematic, extracted buffers |
-| quad_duty_qp | 48 to 52 % | 50.312 % | ss_hot | stage schematic, extracted buffers |
-| quad_duty_qn | 48 to 52 % | 50.334 % | ss_hot | stage schematic, extracted buffers |
-| quad_toggle | 1.99 to 2.01 | 3.1428, unmet | ss_cold | stage schematic, extracted buffers |
+| quad_phase | 88 to 92 deg | 92.976 deg, unmet | ss_cold sample 5 | stage schematic, extracted buffers |
+| quad_duty_ip | 48 to 52 % | 50.331 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_in | 48 to 52 % | 50.306 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_qp | 48 to 52 % | 50.328 % | ss_hot | stage schematic, extracted buffers |
+| quad_duty_qn | 48 to 52 % | 50.317 % | ss_hot | stage schematic, extracted buffers |
+| quad_toggle | 1.99 to 2.01 | 3.133, unmet | ss_cold | stage schematic, extracted buffers |
 | quad_power | 1.0 mW or less | 0.24014 mW | tt | stage schematic, extracted buffers |
 | quad_off_current | 1.0 uA or less | 0.18541 uA | ff_cold | stage schematic, extracted buffers |
-| quad_parked | 0.05 V or less | 0.013611 V | ff_cold | stage schematic, extracted buffers |
+| quad_parked | 0.05 V or less | 0.013608 V | ff_cold | stage schematic, extracted buffers |
 
 Every drawn block's configuration and the assembled macro's end in SIGNOFF
 PASS: DRC, LVS, function_extracted at every corner, and for the macro its LEF
@@ -195,7 +196,7 @@ stage is not drawn and not in the macro yet; its layout, the pins ENQ, LOIP,
 LOIN, LOQP and LOQN, signoff/vco_quad.toml with the locked row
 quadrature_extracted, and the macro's xschem symbol stand in the pending list.
 Two rows are not met. Over 10 mismatch samples a corner the phase spreads
-from 87.96 to 93.51 deg (4 of 40 samples outside 88 to 92 deg), and a 3.5 GHz input at ss_cold is divided by 3.14, with three
+from 87.63 to 92.98 deg (6 of 40 samples outside 88 to 92 deg), and a 3.5 GHz input at ss_cold is divided by 3.13, with three
 recorded attempts (VCO macro design notes, section 9). The Verilog-A model
 gives I and Q at half its tank phase, gated by ENQ, and tools/measure.tcl
 has a quadrature subcommand with its tests.
@@ -328,34 +329,34 @@ flow runs on two threads, and its own count of CPU time is given.
 
 | Bench | Runs | CPU time, min | Per run, s |
 |-------|------|---------------|------------|
-| balance | 40 | 14.4 | 22 |
-| startup | 5 | 11.6 | 139 |
-| model | 4 | 9.3 | 140 |
-| pushing | 4 | 6.3 | 94 |
-| quad | 44 | 5.9 | 8 |
-| enable_toggle | 2 | 5.4 | 162 |
-| trim | 4 | 4.8 | 72 |
-| coverage | 4 | 4.7 | 71 |
-| divider | 4 | 2.9 | 43 |
-| core | 6 | 2.8 | 28 |
-| function | 4 | 2.3 | 35 |
-| flow | 1 | 2.3 | 137 |
-| buffer | 4 | 1.7 | 25 |
-| power | 1 | 0.8 | 51 |
-| noise | 1 | 0.8 | 50 |
-| logic | 1 | 0.8 | 48 |
+| balance | 40 | 13.8 | 21 |
+| startup | 5 | 10.3 | 124 |
+| model | 4 | 9.0 | 135 |
+| pushing | 4 | 5.6 | 84 |
+| quad | 44 | 5.0 | 7 |
+| enable_toggle | 2 | 4.8 | 145 |
+| trim | 4 | 4.4 | 66 |
+| coverage | 4 | 3.7 | 56 |
+| divider | 4 | 2.7 | 41 |
+| core | 6 | 2.6 | 26 |
+| function | 4 | 2.2 | 33 |
+| flow | 1 | 2.1 | 127 |
+| buffer | 4 | 1.9 | 28 |
+| noise | 1 | 0.9 | 53 |
+| logic | 1 | 0.9 | 52 |
+| power | 1 | 0.8 | 47 |
 | bias | 4 | 0.3 | 4 |
-| quad_fast | 1 | 0.2 | 10 |
+| quad_fast | 1 | 0.2 | 9 |
 | rules | 1 | 0.0 | 2 |
 | tank | 1 | 0.0 | 0 |
-| symmetry | 1 | 0.0 | 0 |
 | logic_reset | 1 | 0.0 | 0 |
-| Total | 138 | 77.4 | |
+| symmetry | 1 | 0.0 | 0 |
+| Total | 138 | 71.1 | |
 
 The planted faults rerun their rows in copies of the project after the spec
 check, one after another: bank_msb the model bench at four corners with the
 layout rebuilt, search_inverted the logic bench, buffer_feedback the buffer
-bench, and quad_slave_clock the quad bench at tt (273 s of wall
+bench, and quad_slave_clock the quad bench at tt (250 s of wall
 time in all). The configurations of the drawn blocks and of the assembled
 macro run beside it on a quarter of the cores, one after another; each runs
 DRC, LVS and the function bench at four corners, and the macro's adds its LEF
@@ -363,20 +364,19 @@ check and the vc_crossed fault.
 
 The whole of `.ci/run` (extractor and rule tests, the layout, and
 `signoff run` on every configuration) in a clean clone beside the shared
-folder, with an empty HOME, measured with /usr/bin/time, took 15.3 min of
-wall time and 89.3 CPU-minutes on 8 cores (87.6 min user, 1.7 min system).
+folder, with an empty HOME, measured with /usr/bin/time, took 14.0 min of
+wall time and 82.5 CPU-minutes on 8 cores (80.8 min user, 1.7 min system).
 The plan asks for about 11 min and 60 CPU-minutes on the faster machine kind
 and 30 min of wall time on the slower. If this run was on the faster kind,
-which the run does not tell, it is over the first two by 39% and 49%. The run
-before it, on the commit before the quadrature phase row took its samples at
-every corner, took 13.0 min and 72.9 CPU-minutes; in this one the start-up,
-model, pushing and enable-toggle runs took 13 to 38% longer each with the
-same decks, so part of the difference lies in the machine. The function
-bench's two DIV8 periods, the 38 ns start-up record, the 8-cycle balance
-window and the block configurations on a quarter of the cores are the cuts
-made so far (VCO macro design notes, section 7.10), and the quadrature
-stage's mismatch bench adds 6.1 CPU-minutes. R28 in the review record stays
-open on this figure.
+which the run does not tell, it is over the first two by 27% and 38%. Two
+earlier clean-clone runs of nearly the same code took 13.0 and 15.3 min and
+72.9 and 89.3 CPU-minutes, with the same decks taking up to 38% longer a run
+in the slower one, so the machine's speed varies by about a fifth between
+runs. The function bench's two DIV8 periods, the 38 ns start-up record, the
+8-cycle balance window and the block configurations on a quarter of the
+cores are the cuts made so far (VCO macro design notes, section 7.10), and
+the quadrature stage's mismatch bench adds 5.2 CPU-minutes. R28 in the
+review record stays open on this figure.
 
 ## 8. Integration step
 
