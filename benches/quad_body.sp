@@ -67,7 +67,7 @@ xlin   yin    in    vdd  0  sg13g2_inv_2
 xlqp   yqp    qp    vdd  0  sg13g2_inv_2
 xlqn   yqn    qn    vdd  0  sg13g2_inv_2
 
-.save v(tp) v(tn) v(ip) v(in) v(qp) v(qn) v(vdd) v(vquad) v(lop) v(lon) i(vquad)
+.save v(tp) v(tn) v(ip) v(in) v(qp) v(qn) v(vdd) v(vquad) i(vquad)
 
 .control
 set num_threads=1
@@ -77,9 +77,9 @@ set wr_vecnames
 let outp = v(tp)
 let outn = v(tn)
 let vdd = v(vdd)
-wrdata quad.dat outp outn ip in qp qn vdd lop lon
+wrdata quad.dat outp outn ip in qp qn vdd
 
-* stage current with ENQ low, from 0.5 ns, and at speed
+* stage current
 * The off current is the operating point's, with ENQ low and the LO at rest.
 * The power is averaged over whole LO periods, so the clock's displacement
 * currents cancel.
