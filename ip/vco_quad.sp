@@ -36,7 +36,7 @@ xco4  qn    enqb  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * master, open while lop is high: li = not lq
 xmt1n mx    lop   lq    vss  sg13_lv_nmos  w=2u    l=0.13u    ; wider gates load LOP and LON and slow their edges as much as they help
-xmt1p mx    lon   lq    vdd  sg13_lv_pmos  w=3u    l=0.13u    ; body on VDD, so one N-well holds every pMOS
+xmt1p mx    lon   lq    vdd  sg13_lv_pmos  w=3u    l=0.13u    ; wider than the nMOS, which passes the high level poorly
 xmt2n mxb   lop   lqn   vss  sg13_lv_nmos  w=2u    l=0.13u
 xmt2p mxb   lon   lqn   vdd  sg13_lv_pmos  w=3u    l=0.13u
 xmi1p li    mx    vq    vq   sg13_lv_pmos  w=2u    l=0.13u    ; drives the next latch's gates and an output buffer
