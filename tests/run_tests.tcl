@@ -692,6 +692,42 @@ expect_figures growth_restart [list growth $restart -enable 6n -from 4.1n] [list
     [list growth_tau_ns  2.0  1.5e-2]]
 expect_failure startup_restart_whole [list startup $restart -enable 6n] "before enable"
 
+# The same restart timed to 90% of the amplitude held before EN fell at 4 ns,
+# here equal to the final one; cut 1 ns after its 90% time it still reads.
+expect_figures startup_held [list startup $restart -enable 6n -held 4n -from 4.1n] [list \
+    [list t90_ns      $growth_t90  5e-3] \
+    [list amp_diff_v  1.0          5e-3]]
+set held_cut [expr {(6.0 + $growth_t90 + 1.0) * 1e-9}]
+expect_figures startup_held_cut [list startup $restart -enable 6n -held 4n -from 4.1n -to $held_cut] [list \
+    [list t90_ns      $growth_t90  5e-3]]
+expect_failure startup_held_short [list startup $restart -enable 6n -held 4n -from 4.1n \
+    -to [expr {(6.0 + $growth_t90 - 1.0) * 1e-9}]] "cannot be timed"
+expect_failure startup_held_inside [list startup $restart -enable 6n -held 5n -from 4.1n] "not before"
+
+# A restart that settles at 85% of the held amplitude never reaches 90% of it.
+set low_rows {}
+foreach row [tone_rows 4e-9 $f_tank 0.5 0.5] {
+    lappend low_rows $row
+}
+foreach row [growth_rows 40e-9 $enable $growth_tau 0.425 1e-4] {
+    lassign $row time p n
+    lappend low_rows [list [expr {$time + 4e-9 + $step}] $p $n]
+}
+set restart_low [write_record growth_restart_low.txt {time v(outp) v(outn)} $low_rows]
+expect_failure startup_held_low [list startup $restart_low -enable 6n -held 4n -from 4.1n] "cannot be timed"
+
+# A held amplitude still growing when EN falls is refused.
+set growing_rows {}
+foreach row [growth_rows 8e-9 $enable $growth_tau 0.5 1e-4] {
+    lappend growing_rows $row
+}
+foreach row [growth_rows 40e-9 $enable $growth_tau 0.5 1e-4] {
+    lassign $row time p n
+    lappend growing_rows [list [expr {$time + 8e-9 + $step}] $p $n]
+}
+set restart_growing [write_record growth_restart_growing.txt {time v(outp) v(outn)} $growing_rows]
+expect_failure startup_held_growing [list startup $restart_growing -enable 10n -held 8n -from 8.1n] settled
+
 # ------------------------------------------------------------------------------
 # Conduction angle
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ package require Tcl 8.6
 set usage {usage:
   tclsh tools/measure.tcl tone    FILE ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl divide  FILE ?-p outp? ?-n outn? ?-div div8? ?-level V? ?-from T? ?-to T? ?-periods 20? ?-as PAIRS?
-  tclsh tools/measure.tcl startup FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
+  tclsh tools/measure.tcl startup FILE -enable T ?-held T? ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl growth  FILE -enable T ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl pushing FILE1 VDD1 FILE2 VDD2 FILE3 VDD3 ?-p outp? ?-n outn? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
   tclsh tools/measure.tcl conduction FILE ?-p outp? ?-n outn? ?-a i1? ?-b i2? ?-from T? ?-to T? ?-cycles 20? ?-as PAIRS?
@@ -23,7 +23,7 @@ set commands {
              figures {freq_ghz amp_p_v amp_n_v amp_diff_v imbalance_pct vmax_p_v vmax_n_v}}
     divide  {options {-p -n -div -level -from -to -periods -as}
              figures {f_tank_ghz f_div_ghz div_ratio}}
-    startup {options {-p -n -enable -from -to -cycles -as}
+    startup {options {-p -n -enable -held -from -to -cycles -as}
              figures {t90_ns amp_diff_v}}
     growth  {options {-p -n -enable -from -to -cycles -as}
              figures {growth_tau_ns approach_ns}}
@@ -53,6 +53,7 @@ set defaults {
     -from     {}
     -to       {}
     -enable   {}
+    -held     {}
     -cycles   20
     -periods  20
     -as       {}
@@ -149,7 +150,7 @@ proc parse_command_line {command arguments} {
         }
     }
 
-    foreach name {-from -to -level -enable} {
+    foreach name {-from -to -level -enable -held} {
         set text [dict get $options $name]
         if {$text ne ""} {
             dict set options $name [parse_value $text "option $name"]
@@ -740,12 +741,15 @@ proc envelope {times diff crossings} {
 }
 
 # Final amplitude over the last whole cycles and the 90% time of the envelope,
-# shared by the startup and growth figures.
+# shared by the startup and growth figures. With -held T (a restart, T the
+# falling edge of EN), the amplitude is the one held over the last whole
+# cycles before T, and the record need only reach 90% of it after enable.
 proc startup_analysis {positional options command} {
     set enable [dict get $options -enable]
     if {$enable eq ""} {
         usage_fail "$command needs -enable T"
     }
+    set held [dict get $options -held]
     set record [single_record $command $positional]
     set path   [dict get $record path]
     set times  [lindex [dict get $record data] 0]
@@ -759,11 +763,23 @@ proc startup_analysis {positional options command} {
         fail "$path: enable time $enable s is outside the record \[$start, $end\] s"
     }
     swing_check $diff $low $high $what $path
-    set last_cycles [whole_cycles $times $diff $low $high 0.0 \
-        [dict get $options -cycles] $::least_cycles $what $path]
+    if {$held eq ""} {
+        set last_cycles [whole_cycles $times $diff $low $high 0.0 \
+            [dict get $options -cycles] $::least_cycles $what $path]
+        set which "its last"
+    } else {
+        if {$held >= $start} {
+            fail "$path: held time $held s is not before the window \[$start, $end\] s"
+        }
+        lassign [window $record {} $held] held_low held_high
+        swing_check $diff $held_low $held_high $what $path
+        set last_cycles [whole_cycles $times $diff $held_low $held_high 0.0 \
+            [dict get $options -cycles] $::least_cycles $what $path]
+        set which "the last"
+    }
     set points [envelope $times $diff [rising_crossings $times $diff $low $high 0.0]]
 
-    # final amplitude
+    # final or held amplitude
     set tail [envelope $times $diff $last_cycles]
     set sum 0.0
     foreach {time value} $tail {
@@ -775,12 +791,13 @@ proc startup_analysis {positional options command} {
     }
 
     # An envelope still moving at the end would give a low final value and
-    # so an early t90, which is refused.
+    # so an early t90, which is refused; so is a held amplitude still moving.
     foreach {time value} $tail {
         if {abs($value - $final) > $::settle_tolerance * $final} {
+            set span [expr {$held eq "" ? "" : " before $held s"}]
             fail "$path: truncated record, envelope of $what has not settled within\
-                  [expr {100 * $::settle_tolerance}]% over its last\
-                  [expr {[llength $tail] / 2}] cycles"
+                  [expr {100 * $::settle_tolerance}]% over $which\
+                  [expr {[llength $tail] / 2}] cycles$span"
         }
     }
 
