@@ -216,7 +216,7 @@ periodic noise analysis.
 ======================
 
 The bias string must carry IREF for at least 2 us before EN rises, so that
-the 53 pF of tap and VVAR decoupling is charged. EN then closes the switches
+the 49 pF of tap and VVAR decoupling is charged. EN then closes the switches
 between the VC taps and the gate resistors and powers the buffers, and the
 tank grows from its own noise. The figure shows the differential drain
 voltage and its envelope at ss_hot, code 15, VTUNE 0.1 V, the slowest case.
@@ -225,8 +225,16 @@ voltage and its envelope at ss_hot, code 15, VTUNE 0.1 V, the slowest case.
 
 With EN low the gate side of each switch is pulled to VSS and the oscillation
 stops. The buffers' first inverters lose their footer, no branch of either
-buffer conducts, and LOP and LON are held high. EN low for 6 ns while oscillating, then high again, restarts the
-oscillator within the start-up row at every corner (own row enable_restart).
+buffer conducts, and LOP and LON are held high. VC1 and VC2 fall and rise
+together, so their ripple bypass, a MIM between them, takes no charge from
+the taps at either edge. At code 15 and VTUNE 0.1 V, the slowest case, EN
+low for 6 ns while oscillating and then high again restarts the oscillator
+to 90% of the amplitude held before in 19.7 ns at ss_hot and 14.8 ns at
+ss_cold after settled oscillation, and in 24.8 ns and 19.6 ns when EN falls
+60 ns after a first enable (own row enable_restart, at most 30 ns; last
+signoff run, macro extracted whole). Scratch runs at ss_hot with EN low for
+20 to 150 ns restarted within 19.9 to 24.1 ns (VCO macro design notes,
+section 10).
 
 6. Band trim
 ============
@@ -374,8 +382,8 @@ the top edge. The drawn blocks are listed below.
    * - vco_bias
      - 218.8 x 205.3
      - string as one row of equal segments with a dummy at each end; VC1
-       and VC2 selectors mirrored; replica beside the string; the 53 pF of
-       MIM over the circuit
+       and VC2 selectors mirrored; replica beside the string; the 49 pF of
+       MIM over the circuit, the VC1 to VC2 bypass as two MIMs crossed over
    * - vco_buffer
      - 49.4 x 13.3
      - one cell, placed on each drain; feedback resistor folded so both its

@@ -288,11 +288,13 @@ edge. A MIM across each switch, from the tap to VC1 (VC2), is charged to the
 tap level while EN is low and takes no net charge at the edge. At 4 pF it
 left 4.8 mV pp at ss_hot, but the crossing runs showed its cost at the
 disable edge (section 5): the pull-down must discharge it, and its charge
-comes from the tap. It is now 2 pF, for 8.6 mV pp at ss_hot and 9.2 mV pp at
-tt (1 pF gave 15.8 mV pp), measured at code 0 on the extracted core by a
+comes from the tap. It was cut to 2 pF, for 8.6 mV pp at ss_hot and 9.2 mV pp
+at tt (1 pF gave 15.8 mV pp), measured at code 0 on the extracted core by a
 scratch copy of the function bench. The tap capacitors grew from 15 to
 22.5 pF a side for the wider pair's gate network, which holds the enable
-droop at 1.8%. The bias block now holds 53 pF, so IREF must lead EN by 2 us.
+droop at 1.8%. Section 10 replaced the bypass across each switch with a MIM
+between VC1 and VC2, and the taps and VVAR now hold 49 pF, so IREF must lead EN
+by 2 us.
 
 3.3 Start-up at ss_hot
 ----------------------
@@ -951,3 +953,53 @@ process, -40 C, high rppd and low MIM (3 of 10 outside). The stage's nominal
 phase lay within 90.08 to 90.13 deg, its duty within 49.65 to 50.40% and its
 power at most 0.30 mW. The crossings record holds every figure.
 
+10. Restart after an EN toggle
+==============================
+
+The own row enable_restart ran code 0 at VTUNE 1.1 V, the fastest start,
+with one toggle 8 ns after a kicked start from the EN-high operating point.
+At code 15 and VTUNE 0.1 V, where the first start is slowest, the restart
+after EN low for 6 ns missed the 30 ns of the start-up row. The bench was
+changed first: it now runs code 15 at VTUNE 0.1 V in two records, EN falling
+after settled oscillation from the EN-high operating point, and EN falling
+60 ns after a first enable from the EN-low operating point, each timed from
+the second rising edge to 90% of the amplitude held before EN fell
+(``measure.tcl startup -held``). On the macro extracted whole, with the
+settled toggle at 40 ns, it read 33.0 ns at ss_hot and 27.6 ns at ss_cold
+after settled oscillation, and 42.1 ns and 32.9 ns after the first enable.
+
+Cause: each EN fall let the pull-downs discharge the 2 pF bypass MIMs across
+the switches, and their charge came from the 22.5 pF VC taps. A scratch run
+of the schematic at ss_hot with the taps saved showed them 7.7% lower when
+EN rose again 6 ns later than before EN fell, recovering through the string
+over hundreds of ns. The first enable had already left them 3.8% low 60 ns
+on. In a scratch run of the extracted netlist without the bypass, VVAR fell
+by 56 mV after the first enable, as the drains fall and the varactor
+coupling MIMs pull the varactor bias down, and the current that restores it
+is taken from the top of the string; this adds to the droop of an early
+toggle.
+
+Fix: any capacitance on VC1 or VC2 against a fixed node takes its charge
+from the taps once per EN cycle. The bypass is now a MIM from VC1 to VC2
+(two 0.5 pF MIMs in antiparallel, 1 pF across). The gate resistors' ripple
+on VC1 and VC2 is in antiphase, so its middle is a virtual ground, and VC1
+and VC2 rise and fall together at each EN edge and differ only by the trim
+step, so it takes no charge from the taps. Scratch runs of the enable toggle
+deck on edited extracted netlists at ss_hot compared three cuts: no bypass
+restarted in 20.0 ns but left 87 mV pp of ripple on VC1 with a 2 mV DC drop
+across the switch; no bypass with a 60 um switch pMOS left 98 mV pp, because
+at ss_hot the 10 um nMOS carries the switch (0.5 kohm with the 20 um pMOS,
+2.2 kohm for a 60 um pMOS alone); the MIM between VC1 and VC2 left 8.1 mV pp
+(8.3 mV pp with the old bypass) and restarted in 20.1 ns and 24.9 ns at
+ss_hot.
+
+After the redraw, with the settled toggle at 20 ns (``signoff sim`` of the
+enable toggle bench on the macro extracted whole) the restart reads 19.7 ns
+at ss_hot and 14.8 ns at ss_cold after settled oscillation, and 24.8 ns and
+19.6 ns after the first enable. The first start at ss_hot in the same run
+reads 20.1 ns, where the bypass across the switch had given 22.2 ns. Scratch
+runs of the same deck with other EN sequences at ss_hot read 19.9 ns after
+EN low for 100 ns from settled oscillation, 23.3 ns after EN low for 20 ns
+60 ns after a first enable, and 24.1 ns for a second toggle 50 ns after the
+first restart with EN low for 150 ns. The bench and the row stay as above,
+at ss_hot and ss_cold, and the crossings run it at tt, ss_cold and ff_cold.

@@ -357,3 +357,9 @@ each one stands.
        the assembled macro.
      - LVS of the assembled macro (signoff/vco_macro.toml), with the
        vc_crossed fault caught by it.
+   * - R31
+     - Restart at code 15, VTUNE 0.1 V after EN low 6 ns took 33 to 42 ns
+       at ss_hot: switch bypass MIMs drew the taps 8% low.
+     - high
+     - Bypass MIM between VC1 and VC2 instead.
+     - enable_restart, two toggles.

@@ -2,7 +2,7 @@
 * vco_bias.sp   rppd bias string with trimmed and gated VC taps
 * ------------------------------------------------------------------------------
 * Every level comes from IREF through one rppd string standing on a replica
-* diode. IREF must lead EN by 2 us so that the 53 pF of decoupling is charged.
+* diode. IREF must lead EN by 2 us so that the 49 pF of decoupling is charged.
 
 .subckt vco_bias iref en t0 t1 t2 vc1 vc2 vvar vdd vss
 
@@ -151,7 +151,7 @@ xb21p  vc2_quad1 t2b   vc2_tap   vvar  sg13_lv_pmos  w=10u l=0.13u
 * ------------------------------------------------------------------------------
 
 * VC1 tap
-xca0   vc1_tap  vss  cap_cmim  w=50u l=50u      ; 3.75 pF each, 22.5 pF keeps the enable droop under 2%
+xca0   vc1_tap  vss  cap_cmim  w=50u l=50u      ; 3.75 pF each, so the gate network's charge at enable takes about 2% of the 22.5 pF
 xca1   vc1_tap  vss  cap_cmim  w=50u l=50u
 xca2   vc1_tap  vss  cap_cmim  w=50u l=50u
 xca3   vc1_tap  vss  cap_cmim  w=50u l=50u
@@ -168,22 +168,22 @@ xcb5   vc2_tap  vss  cap_cmim  w=50u l=50u
 
 * VC1 switch and pull-down
 xsan   vc1_tap  enbuf  vc1  vss   sg13_lv_nmos  w=10u l=0.5u         ; as a selector stage
-xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u        ; discharges the bypass within a few ns
-xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u        ; empties bypass and gates in about 2 ns, so EN low stops the pair
+xsap   vc1_tap  enb    vc1  vvar  sg13_lv_pmos  w=20u l=0.13u        ; with the nMOS 0.5 kohm at ss_hot, small beside the 3 kohm gate resistor
+xpa    vc1      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u        ; empties VC and the gates in about 2 ns, so EN low stops the pair
 
 * VC2 switch and pull-down
 xsbn   vc2_tap  enbuf  vc2  vss   sg13_lv_nmos  w=10u l=0.5u
 xsbp   vc2_tap  enb    vc2  vvar  sg13_lv_pmos  w=20u l=0.13u
 xpb    vc2      enb    vss  vss   sg13_lv_nmos  w=4u  l=0.13u
 
-* switch bypass
-* The gate resistor feeds tank-frequency current into vc1 and vc2, and the
-* switch alone left tens of mV of ripple there. Each capacitor returns it to
-* its tap. Across the switch it is charged to the tap level while EN is low,
-* so the enable edge takes no charge from the tap for it. Disabling does take
-* that charge from the tap, so the capacitor is kept at 2 pF: after a short EN
-* toggle the tap restarts about 10% low and recovers through the string.
-xcsa   vc1_tap  vc1  cap_cmim  w=36.5u l=36.5u   ; 2.0 pF, 8.6 mV pp of ripple at ss_hot
-xcsb   vc2_tap  vc2  cap_cmim  w=36.5u l=36.5u
+* ripple bypass between VC1 and VC2
+* The gate resistors feed tank-frequency current into vc1 and vc2 in
+* antiphase, which left about 85 mV pp there at ss_hot with the switches
+* alone. A MIM from vc1 to vc2 returns it, its middle a virtual ground. VC1
+* and VC2 rise and fall together at each EN edge and differ only by the trim
+* step, so the MIM takes no charge from the taps at either edge. Two MIMs lie
+* in antiparallel, so that each net has one top plate and one bottom plate.
+xcda   vc1  vc2  cap_cmim  w=18.3u l=18.3u   ; 0.5 pF each way, 1 pF across, 8 mV pp of ripple at ss_hot
+xcdb   vc2  vc1  cap_cmim  w=18.3u l=18.3u
 
 .ends vco_bias

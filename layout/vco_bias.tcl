@@ -26,7 +26,7 @@ set replica_w       4.0
 set pull_w          4.0
 
 set tap_cap         50.0
-set bypass_cap      36.5
+set bypass_cap      18.3
 set var_cap         35.0
 
 # ------------------------------------------------------------------------------
@@ -308,9 +308,10 @@ foreach tree {-1 1} {
     via 2 $pull_x [expr {$pull_y + 5.2}]
     drop $pull_x [expr {$pull_y + 5.2}] [line_a $y $switch_p_w]
 
-    # switch output (VC1 or VC2) into the bypass MIM's bottom plate
+    # switch output (VC1 or VC2) into the bypass MIM's bottom plate on its side
     set plate_x [expr {$cx + $side * 5.7}]
     stack $plate_x [out_bar $y] 2 5
+    set plate_stack_x($tree) $plate_x
 
     # the tap node up through the MIM level to TopMetal2
     rect m3 [expr {$in_x - 0.15}] [top_bar $y $switch_p_w] [expr {$in_x + 0.15}] [expr {$tap_stack_y + 0.24}]
@@ -521,31 +522,55 @@ foreach column {0 1 2 3} {
         place $tap_cap_cell [expr {$x - $tap_side / 2.0}] $y0
         centred via6 $x [expr {$y0 + $tap_side / 2.0}] 3.0 3.0
     }
-    set top [expr {$column == 0 || $column == 3 ? $row_d_y + [cap_side $bypass_cap] - 1.0 : $row_d_y - $cap_gap / 2.0 + 2.0}]
+    set top [expr {$column == 0 || $column == 3 ? $tap_stack_y + 2.0 : $row_d_y - $cap_gap / 2.0 + 2.0}]
     rect m7 [expr {$x - 2.0}] 2.0 [expr {$x + 2.0}] $top
 }
+# The VC pin strips run along the top edge.
+set strip_top [expr {$block_top - 1.0}]
+set strip_y   [expr {$strip_top - 0.9}]
+set cross_stub 5.0
+
 foreach side {-1 1} {
     set outer [expr {$side * abs([lindex $column_x 0])}]
     set inner [expr {$side * abs([lindex $column_x 1])}]
     set gap_y [expr {$row_d_y - $cap_gap / 2.0}]
     rect m7 [expr {$outer + 2.0 * $side}] [expr {$gap_y - 2.0}] [expr {$inner - 2.0 * $side}] [expr {$gap_y + 2.0}]
 
-    # bypass MIM: top plate on the tap network, bottom plate is the VC output
-    set bypass_half [expr {[cap_side $bypass_cap] / 2.0}]
-    place $bypass_cap_cell [expr {$outer - $bypass_half}] $row_d_y
-    centred via6 $outer [expr {$row_d_y + $bypass_half}] 3.0 3.0
+    # bypass MIM: its bottom plate is this side's VC output, under the
+    # switch output's stack, and its top plate is the other side's VC
+    set bypass_side [cap_side $bypass_cap]
+    set bypass_inner [expr {$plate_stack_x($side) - $side * 1.05}]
+    set bypass_x0 [expr {$side < 0 ? $bypass_inner - $bypass_side : $bypass_inner}]
+    place $bypass_cap_cell $bypass_x0 $row_d_y
+    set bypass_cx [expr {$bypass_x0 + $bypass_side / 2.0}]
+    set bypass_cy [expr {$row_d_y + $bypass_side / 2.0}]
 
     # tap stack joins the network on a TopMetal2 tab
     set stack_x $tap_stack_x($side)
     rect m7 [expr {$outer + 2.0 * $side}] [expr {$tap_stack_y - 2.0}] [expr {$stack_x - 1.1 * $side}] [expr {$tap_stack_y + 2.0}]
 
-    # VC pin: a Metal5 strip from the bypass plate along the top edge
-    set plate_edge [expr {$outer - $side * ($bypass_half - 0.5)}]
-    set strip_y [expr {$row_d_y + 2.0 * $bypass_half - 0.9}]
-    rect m5 $plate_edge $strip_y [expr {$side * ($pin_x - 0.3)}] [expr {$row_d_y + 2.0 * $bypass_half}]
+    # VC pin: a Metal5 line from the bypass plate up to the top edge, then
+    # along it
+    set riser [expr {$bypass_inner - $side * 1.5}]
+    rect m5 [expr {min($riser, $bypass_inner)}] [expr {$row_d_y + $bypass_side - 1.0}] \
+        [expr {max($riser, $bypass_inner)}] $strip_top
+    rect m5 $riser $strip_y [expr {$side * ($pin_x - 0.3)}] $strip_top
     set name [expr {$side < 0 ? "vc1" : "vc2"}]
     set index [expr {$side < 0 ? 6 : 7}]
     port_label $name m5 [expr {$side * $pin_x - 0.3}] $strip_y [expr {$side * $pin_x + 0.3}] $block_top $index
+
+    # crossing lines: this side's VC (a Metal5 stub inward of the plate)
+    # up to TopMetal2 and across to the other MIM's top plate; VC1's line
+    # runs lower than VC2's
+    set cross_y [expr {$side < 0 ? $bypass_cy - 4.0 : $bypass_cy + 4.0}]
+    set stub_x [expr {$bypass_inner - $side * $cross_stub}]
+    rect m5 [expr {min($stub_x, $bypass_inner) - 0.45}] [expr {$cross_y - 0.45}] \
+        [expr {max($stub_x, $bypass_inner) + 0.45}] [expr {$cross_y + 0.45}]
+    stack $stub_x $cross_y 5 7
+    set far_x [expr {-$side * (abs($bypass_inner) + $bypass_side / 2.0)}]
+    rect m7 [expr {min($stub_x, $far_x) - 1.1}] [expr {$cross_y - 1.1}] \
+        [expr {max($stub_x, $far_x) + 1.1}] [expr {$cross_y + 1.1}]
+    centred via6 $far_x $cross_y 2.0 2.0
 
     # VVAR MIM, bottom plate bridged to the ground plane
     set var_half [expr {[cap_side $var_cap] / 2.0}]

@@ -53,7 +53,7 @@ and goes through the kit's stock OpenROAD flow (flow/).
 | vco_capbank    | ip/vco_capbank.sp    | 4-bit MIM bank of repeated unit cells with nMOS switches        |
 | vco_core       | ip/vco_core.sp       | pair, varactors, bank and fixed MIM, the drawn block            |
 | vco_inductor   | ip/vco_inductor.sp   | two 1.33 nH halves at k = 0.5, Q 10 from series loss, outside the macro in the benches' harness |
-| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches bypassed by 2 pF, the drawn block |
+| vco_bias       | ip/vco_bias.sp       | 9-tap rppd string on a replica diode, trim selection about code 4, EN switches with a 1 pF ripple bypass from VC1 to VC2, the drawn block |
 | vco_buffer     | ip/vco_buffer.sp     | AC-coupled self-biased inverter and a two-inverter output taper, one drawn cell placed twice |
 | tspc_div2_fast | ip/tspc_div2_fast.sp | first TSPC divide-by-2, sized for 3.5 GHz at ss_cold, drawn     |
 | tspc_div2      | ip/tspc_div2.sp      | TSPC divide-by-2 with static output inverter, drawn             |
