@@ -676,15 +676,19 @@ expect_failure growth_flat [list growth $flat -enable 1n] flat
 expect_failure growth_unsettled [list growth $unsettled -enable 2n] settled
 expect_failure growth_no_enable [list growth $growth] "-enable"
 
-# a restart: an earlier burst before the window is left out
-set restart_rows {}
-foreach row [tone_rows 4e-9 $f_tank 0.5 0.5] {
-    lappend restart_rows $row
+# a restart: an earlier burst (rows of its own) followed from time `after` by
+# a growth to amplitude
+proc restart_rows {before after amplitude} {
+    set rows $before
+    foreach row [growth_rows 40e-9 $::enable $::growth_tau $amplitude 1e-4] {
+        lassign $row time p n
+        lappend rows [list [expr {$time + $after + $::step}] $p $n]
+    }
+    return $rows
 }
-foreach row [growth_rows 40e-9 $enable $growth_tau 0.5 1e-4] {
-    lassign $row time p n
-    lappend restart_rows [list [expr {$time + 4e-9 + $step}] $p $n]
-}
+
+# an earlier burst before the window is left out
+set restart_rows [restart_rows [tone_rows 4e-9 $f_tank 0.5 0.5] 4e-9 0.5]
 set restart [write_record growth_restart.txt {time v(outp) v(outn)} $restart_rows]
 expect_figures startup_restart [list startup $restart -enable 6n -from 4.1n] [list \
     [list t90_ns  $growth_t90  5e-3]]
@@ -705,27 +709,13 @@ expect_failure startup_held_short [list startup $restart -enable 6n -held 4n -fr
 expect_failure startup_held_inside [list startup $restart -enable 6n -held 5n -from 4.1n] "not before"
 
 # A restart that settles at 85% of the held amplitude never reaches 90% of it.
-set low_rows {}
-foreach row [tone_rows 4e-9 $f_tank 0.5 0.5] {
-    lappend low_rows $row
-}
-foreach row [growth_rows 40e-9 $enable $growth_tau 0.425 1e-4] {
-    lassign $row time p n
-    lappend low_rows [list [expr {$time + 4e-9 + $step}] $p $n]
-}
-set restart_low [write_record growth_restart_low.txt {time v(outp) v(outn)} $low_rows]
+set restart_low [write_record growth_restart_low.txt {time v(outp) v(outn)} \
+    [restart_rows [tone_rows 4e-9 $f_tank 0.5 0.5] 4e-9 0.425]]
 expect_failure startup_held_low [list startup $restart_low -enable 6n -held 4n -from 4.1n] "cannot be timed"
 
 # A held amplitude still growing when EN falls is refused.
-set growing_rows {}
-foreach row [growth_rows 8e-9 $enable $growth_tau 0.5 1e-4] {
-    lappend growing_rows $row
-}
-foreach row [growth_rows 40e-9 $enable $growth_tau 0.5 1e-4] {
-    lassign $row time p n
-    lappend growing_rows [list [expr {$time + 8e-9 + $step}] $p $n]
-}
-set restart_growing [write_record growth_restart_growing.txt {time v(outp) v(outn)} $growing_rows]
+set restart_growing [write_record growth_restart_growing.txt {time v(outp) v(outn)} \
+    [restart_rows [growth_rows 8e-9 $enable $growth_tau 0.5 1e-4] 8e-9 0.5]]
 expect_failure startup_held_growing [list startup $restart_growing -enable 10n -held 8n -from 8.1n] settled
 
 # ------------------------------------------------------------------------------
