@@ -1001,5 +1001,9 @@ reads 20.1 ns, where the bypass across the switch had given 22.2 ns. Scratch
 runs of the same deck with other EN sequences at ss_hot read 19.9 ns after
 EN low for 100 ns from settled oscillation, 23.3 ns after EN low for 20 ns
 60 ns after a first enable, and 24.1 ns for a second toggle 50 ns after the
-first restart with EN low for 150 ns. The bench and the row stay as above,
-at ss_hot and ss_cold, and the crossings run it at tt, ss_cold and ff_cold.
+first restart with EN low for 150 ns. The row holds ss_hot and ss_cold. The
+last ``make crossings``, after the redraw, ran the bench at tt, ss_cold and
+ff_cold: 11.4, 14.8 and 8.1 ns after settled oscillation and 13.3, 19.6 and
+9.6 ns after the first enable, and every row held at the six crossings but
+quad_phase over its mismatch samples, as in section 9.4; the first start at
+fast process, 1.08 V and 125 C read 17.1 ns and its amplitude 0.874 V.
