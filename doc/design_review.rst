@@ -335,7 +335,7 @@ each one stands.
        38 ns and the balance window holds 8 cycles (6.3 ns runs). The
        mismatch bench of the quadrature stage holds only the buffers, the
        stage and their loads. Open: the whole CI run recorded in the README
-       (section 7) took 14.0 min and 82.5 CPU-minutes, over the budget.
+       (section 7) took 20.7 min and 103.1 CPU-minutes, over the budget.
      - CI wall and CPU time with the table per bench in the README.
    * - R29
      - A 5.4 fF difference between LOP and LON uses the whole 2 deg

@@ -106,16 +106,16 @@ datasheet gives every row at every corner.
 | Row | Limit | Worst figure | Corner | Netlist |
 |-----|-------|--------------|--------|---------|
 | function_typical | 7.96 to 8.04 | 8.0002  | tt | macro, extracted whole |
-| function | 7.96 to 8.04 | 8.0006  | ff_cold | macro, extracted whole |
+| function | 7.96 to 8.04 | 8.0007  | ff_cold | macro, extracted whole |
 | coverage_low | 2.5 GHz or less | 2.4114 GHz | ff_cold | macro, extracted whole |
 | coverage_high | 2.67 GHz or more | 2.7407 GHz | ss_hot | macro, extracted whole |
-| startup | 30 ns or less | 22.533 ns | ss_hot | macro, extracted whole |
-| amplitude | 0.8 V or more | 0.93654 V | ss_hot | macro, extracted whole |
-| balance | 5 % or less | 0.12935 % | ff_cold sample 9 | macro, extracted whole |
-| pushing | 120 MHz/V or less | 28.06 MHz/V | ff_cold | macro, extracted whole |
+| startup | 30 ns or less | 20.355 ns | ss_hot | macro, extracted whole |
+| amplitude | 0.8 V or more | 0.93105 V | ss_hot | macro, extracted whole |
+| balance | 5 % or less | 0.12199 % | ff_cold sample 9 | macro, extracted whole |
+| pushing | 120 MHz/V or less | 27.977 MHz/V | ff_cold | macro, extracted whole |
 | power | 10 mW or less | 6.5124 mW | tt | macro, extracted whole |
-| trim_residual | 35 MHz or less | 16.89 MHz | ss_cold | model pick, macro extracted whole |
-| model_agreement | 0.3 % or less | 0.1005 % | ss_cold | model |
+| trim_residual | 35 MHz or less | 16.87 MHz | ss_cold | model pick, macro extracted whole |
+| model_agreement | 0.3 % or less | 0.102 % | ss_cold | model |
 | coverage_model_low | 2.5 GHz or less | 2.4121 GHz | ff_cold | model |
 | coverage_model_high | 2.67 GHz or more | 2.7407 GHz | ss_hot | model |
 | code_overlap | 20 MHz or more | 30.18 MHz | ss_hot | model |
@@ -129,15 +129,15 @@ datasheet gives every row at every corner.
 | rule_latchup | 0 | 0  | tt | drawn blocks and macro (GDS) |
 | rule_wide_spacing | 0 | 0  | tt | drawn blocks and macro (GDS) |
 | phase_noise | -115 dBc/Hz or less | -118.99 dBc/Hz | tt | macro extracted whole, estimate |
-| stress_vds | 1.5 V or less | 1.3524 V | ff_cold | macro, extracted whole |
+| stress_vds | 1.5 V or less | 1.3525 V | ff_cold | macro, extracted whole |
 | stress_vgd | 1.5 V or less | 1.3172 V | ff_cold | macro, extracted whole |
-| stress_vds_slow_high_supply | 1.5 V or less | 1.4444 V | ss_hot vdd=1.32 | macro, extracted whole |
+| stress_vds_slow_high_supply | 1.5 V or less | 1.4443 V | ss_hot vdd=1.32 | macro, extracted whole |
 | stress_vgd_slow_high_supply | 1.5 V or less | 1.4001 V | ss_cold vdd=1.32 | macro, extracted whole |
-| class_c_conduction | 180 deg or less | 263.04 deg, unmet | ss_hot | macro, extracted whole |
-| amplitude_fast_hot_low | 0.8 V or more | 0.87518 V | ff_cold temp=125 vdd=1.08 | macro, extracted whole |
-| enable_restart | 30 ns or less | 18.318 ns | ss_cold | macro, extracted whole |
+| class_c_conduction | 180 deg or less | 263.06 deg, unmet | ss_hot | macro, extracted whole |
+| amplitude_fast_hot_low | 0.8 V or more | 0.8745 V | ff_cold temp=125 vdd=1.08 | macro, extracted whole |
+| enable_restart | 30 ns or less | 24.844 ns | ss_hot | macro, extracted whole |
 | code_range_transistors | 20 MHz or more | 26.73 MHz | ss_hot | model |
-| model_cards | 1 MHz or less | 0 MHz | tt | model pick, macro extracted whole |
+| model_cards | 1 MHz or less | 0.01 MHz | tt | model pick, macro extracted whole |
 | symmetry | 2 % or less | 1.1756 % | tt | macro, extracted whole |
 | tank_inductance | 3.96 to 4.04 nH | 3.9999 nH | tt | schematic |
 | bias_headroom | 0.8 V or less | 0.76019 V | ss_cold | extracted bias block |
@@ -329,34 +329,34 @@ flow runs on two threads, and its own count of CPU time is given.
 
 | Bench | Runs | CPU time, min | Per run, s |
 |-------|------|---------------|------------|
-| balance | 40 | 13.8 | 21 |
-| startup | 5 | 10.3 | 124 |
-| model | 4 | 9.0 | 135 |
-| pushing | 4 | 5.6 | 84 |
-| quad | 44 | 5.0 | 7 |
-| enable_toggle | 2 | 4.8 | 145 |
-| trim | 4 | 4.4 | 66 |
-| coverage | 4 | 3.7 | 56 |
-| divider | 4 | 2.7 | 41 |
-| core | 6 | 2.6 | 26 |
-| function | 4 | 2.2 | 33 |
-| flow | 1 | 2.1 | 127 |
-| buffer | 4 | 1.9 | 28 |
-| noise | 1 | 0.9 | 53 |
-| logic | 1 | 0.9 | 52 |
-| power | 1 | 0.8 | 47 |
+| balance | 40 | 17.2 | 26 |
+| enable_toggle | 2 | 15.8 | 475 |
+| startup | 5 | 13.5 | 162 |
+| model | 4 | 10.1 | 152 |
+| pushing | 4 | 6.0 | 90 |
+| quad | 44 | 5.5 | 7 |
+| trim | 4 | 4.2 | 63 |
+| coverage | 4 | 4.2 | 62 |
+| core | 6 | 3.2 | 32 |
+| divider | 4 | 3.1 | 46 |
+| flow | 1 | 2.5 | 151 |
+| function | 4 | 2.3 | 34 |
+| buffer | 4 | 1.6 | 24 |
+| noise | 1 | 1.0 | 60 |
+| power | 1 | 0.7 | 44 |
+| logic | 1 | 0.7 | 44 |
 | bias | 4 | 0.3 | 4 |
-| quad_fast | 1 | 0.2 | 9 |
+| quad_fast | 1 | 0.2 | 11 |
 | rules | 1 | 0.0 | 2 |
 | tank | 1 | 0.0 | 0 |
-| logic_reset | 1 | 0.0 | 0 |
 | symmetry | 1 | 0.0 | 0 |
-| Total | 138 | 71.1 | |
+| logic_reset | 1 | 0.0 | 0 |
+| Total | 138 | 92.2 | |
 
 The planted faults rerun their rows in copies of the project after the spec
 check, one after another: bank_msb the model bench at four corners with the
 layout rebuilt, search_inverted the logic bench, buffer_feedback the buffer
-bench, and quad_slave_clock the quad bench at tt (250 s of wall
+bench, and quad_slave_clock the quad bench at tt (239 s of wall
 time in all). The configurations of the drawn blocks and of the assembled
 macro run beside it on a quarter of the cores, one after another; each runs
 DRC, LVS and the function bench at four corners, and the macro's adds its LEF
@@ -364,19 +364,23 @@ check and the vc_crossed fault.
 
 The whole of `.ci/run` (extractor and rule tests, the layout, and
 `signoff run` on every configuration) in a clean clone beside the shared
-folder, with an empty HOME, measured with /usr/bin/time, took 14.0 min of
-wall time and 82.5 CPU-minutes on 8 cores (80.8 min user, 1.7 min system).
+folder, with an empty HOME, measured with /usr/bin/time, took 20.7 min of
+wall time and 103.1 CPU-minutes on 8 cores (101.4 min user, 1.7 min system).
 The plan asks for about 11 min and 60 CPU-minutes on the faster machine kind
 and 30 min of wall time on the slower. If this run was on the faster kind,
-which the run does not tell, it is over the first two by 27% and 38%. Two
-earlier clean-clone runs of nearly the same code took 13.0 and 15.3 min and
-72.9 and 89.3 CPU-minutes, with the same decks taking up to 38% longer a run
-in the slower one, so the machine's speed varies by about a fifth between
-runs. The function bench's two DIV8 periods, the 38 ns start-up record, the
-8-cycle balance window and the block configurations on a quarter of the
-cores are the cuts made so far (VCO macro design notes, section 7.10), and
-the quadrature stage's mismatch bench adds 5.2 CPU-minutes. R28 in the
-review record stays open on this figure.
+which the run does not tell, it is over the first two by 88% and 72%, and at
+2.6 times slower it would take about 54 min on the slower kind. The enable
+toggle bench, which runs two records of 62 and 104 ns at code 15 at
+ss_hot and ss_cold (VCO macro design notes, section 10), takes 15.8
+CPU-minutes, 11 more than its single 50 ns record did. The same decks as in
+the previous clean-clone run took about a quarter longer a run (balance 26
+against 21 s, startup 162 against 124 s, model 152 against 135 s), so part
+of the rise is the machine's speed, which varied by about a fifth between
+earlier runs of nearly the same code. The function bench's two DIV8
+periods, the 38 ns start-up record, the 8-cycle balance window and the block
+configurations on a quarter of the cores are the cuts made so far (VCO macro
+design notes, section 7.10), and the quadrature stage's mismatch bench adds
+5.5 CPU-minutes. R28 in the review record stays open on this figure.
 
 ## 8. Integration step
 
