@@ -542,7 +542,6 @@ foreach side {-1 1} {
     set bypass_inner [expr {$plate_stack_x($side) - $side * 1.05}]
     set bypass_x0 [expr {$side < 0 ? $bypass_inner - $bypass_side : $bypass_inner}]
     place $bypass_cap_cell $bypass_x0 $row_d_y
-    set bypass_cx [expr {$bypass_x0 + $bypass_side / 2.0}]
     set bypass_cy [expr {$row_d_y + $bypass_side / 2.0}]
 
     # tap stack joins the network on a TopMetal2 tab
