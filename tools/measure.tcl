@@ -763,20 +763,16 @@ proc startup_analysis {positional options command} {
         fail "$path: enable time $enable s is outside the record \[$start, $end\] s"
     }
     swing_check $diff $low $high $what $path
-    if {$held eq ""} {
-        set last_cycles [whole_cycles $times $diff $low $high 0.0 \
-            [dict get $options -cycles] $::least_cycles $what $path]
-        set which "its last"
-    } else {
+    set reference [list $low $high]
+    if {$held ne ""} {
         if {$held >= $start} {
             fail "$path: held time $held s is not before the window \[$start, $end\] s"
         }
-        lassign [window $record {} $held] held_low held_high
-        swing_check $diff $held_low $held_high $what $path
-        set last_cycles [whole_cycles $times $diff $held_low $held_high 0.0 \
-            [dict get $options -cycles] $::least_cycles $what $path]
-        set which "the last"
+        set reference [window $record {} $held]
+        swing_check $diff {*}$reference $what $path
     }
+    set last_cycles [whole_cycles $times $diff {*}$reference 0.0 \
+        [dict get $options -cycles] $::least_cycles $what $path]
     set points [envelope $times $diff [rising_crossings $times $diff $low $high 0.0]]
 
     # final or held amplitude
@@ -796,7 +792,7 @@ proc startup_analysis {positional options command} {
         if {abs($value - $final) > $::settle_tolerance * $final} {
             set span [expr {$held eq "" ? "" : " before $held s"}]
             fail "$path: truncated record, envelope of $what has not settled within\
-                  [expr {100 * $::settle_tolerance}]% over $which\
+                  [expr {100 * $::settle_tolerance}]% over its last\
                   [expr {[llength $tail] / 2}] cycles$span"
         }
     }
