@@ -383,7 +383,7 @@ the top edge. The drawn blocks are listed below.
      - 218.8 x 205.3
      - string as one row of equal segments with a dummy at each end; VC1
        and VC2 selectors mirrored; replica beside the string; the 49 pF of
-       MIM over the circuit, the VC1 to VC2 bypass as two MIMs crossed over
+       MIM over the circuit; the VC1 to VC2 bypass as two MIMs whose top plates take crossed lines
    * - vco_buffer
      - 49.4 x 13.3
      - one cell, placed on each drain; feedback resistor folded so both its
